@@ -1,0 +1,1 @@
+"""pautherm measurement scripts and behavioural model."""

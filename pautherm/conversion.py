@@ -1,0 +1,123 @@
+"""Reading of the conversion bench: bitstream, untrimmed temperature, start-up time.
+
+Run by signoff after each run of benches/conversion.sp, in the project's root, with
+SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDDD set. It prints figures as "name = value".
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pautherm import reading
+from pautherm.waveform import WaveformError, crossings, read_table, sample
+
+TABLE = "conversion.txt"
+CYCLES = 128
+VREF = 1.2              # REFP - REFN, as the fixed map assumes
+INPUT_RATIO = 8.0       # Cin / Cref
+SETTLE_BAND_C = 0.1
+FINAL_WINDOW = 20e-6    # mean of the last 20 us is the final value
+
+
+class ConversionError(ValueError):
+    pass
+
+
+def conversion_bits(time, clock, reset, bitstream, threshold, cycles=CYCLES):
+    """BS at each CLK rising edge of one conversion.
+
+    RST falls just after a CLK rising edge. The comparator decides d[0] at the next
+    CLK falling edge, and BS shows it at the CLK rising edge that follows.
+    """
+    releases = crossings(time, reset, threshold, -1)
+    if releases.size == 0:
+        raise ConversionError("RST never falls")
+    release = releases[0]
+    falling = crossings(time, clock, threshold, -1)
+    falling = falling[falling > release]
+    if falling.size == 0:
+        raise ConversionError("CLK never falls after RST falls")
+    rising = crossings(time, clock, threshold, +1)
+    rising = rising[rising > falling[0]]
+    if rising.size < cycles:
+        raise ConversionError(f"only {rising.size} CLK rising edges after the first decision, need {cycles}")
+    levels = sample(time, bitstream, rising[:cycles])
+    return (levels > threshold).astype(int), release
+
+
+def settle_time(times, values, final, band):
+    """First time after which every sample stays within final +- band."""
+    times = np.asarray(times)
+    outside = np.flatnonzero(np.abs(np.asarray(values) - final) > band)
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] == times.size - 1:
+        return times[-1]
+    return times[outside[-1] + 1]
+
+
+def vout_samples(time, clock, vout, threshold):
+    """VOUT at the end of every phase: each input capacitor is connected in both phases."""
+    edges = np.sort(np.concatenate([crossings(time, clock, threshold, +1), crossings(time, clock, threshold, -1)]))
+    if edges.size < 4:
+        raise ConversionError("fewer than four CLK edges")
+    return edges, sample(time, vout, edges)
+
+
+def measure(table, true_temperature, vddd, coefficients=None):
+    data = read_table(table, ["clk", "rst", "bs", "vout"])
+    time = data["time"]
+    threshold = vddd / 2
+
+    bits, release = conversion_bits(time, data["clk"], data["rst"], data["bs"], threshold)
+    x = reading.modulator_input(bits)
+    reading_c = reading.temperature(x, coefficients)
+
+    edges, vout = vout_samples(time, data["clk"], data["vout"], threshold)
+    last = edges > time[-1] - FINAL_WINDOW
+    if last.sum() < 2:
+        raise ConversionError("the run ends less than 20 us after its first CLK edges")
+    final = vout[last].mean()
+    final_x = INPUT_RATIO * final / VREF
+    band = SETTLE_BAND_C / abs(reading.slope(final_x, coefficients)) * VREF / INPUT_RATIO
+
+    return {
+        "error_c": reading_c - true_temperature,
+        "reading_c": reading_c,
+        "modulator_x": x,
+        "ones": int(bits.sum()),
+        "settle_us": settle_time(edges, vout, final, band) * 1e6,
+        "vout_final_mv": final * 1e3,
+        "release_us": release * 1e6,
+    }
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise ConversionError(f"{name} is not set")
+    try:
+        return float(value)
+    except ValueError as error:
+        raise ConversionError(f"{name} is not a number: {value!r}") from error
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
+        if not str(folder):
+            raise ConversionError("SIGNOFF_DIR is not set")
+        figures = measure(folder / TABLE, environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDDD"))
+    except (ConversionError, WaveformError, reading.ReadingError) as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

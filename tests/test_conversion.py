@@ -1,0 +1,140 @@
+import numpy as np
+import pytest
+
+from pautherm import conversion, loop
+from pautherm.waveform import WaveformError, crossings, read_table
+
+VDDD = 1.2
+PERIOD = 1e-6
+EDGE = 2e-9
+RELEASE = 10.02e-6
+LINEAR_MAP = [-60.0, 400.0, 0.0]   # T = -60 + 400 x, so x = 0.4 reads 100 C
+
+
+def clock(time):
+    phase = np.mod(time, PERIOD)
+    rise = np.clip(phase / EDGE, 0, 1)
+    fall = np.clip((phase - PERIOD / 2) / EDGE, 0, 1)
+    return VDDD * (rise - fall)
+
+
+def write_table(path, bits, vout=None, stop=None):
+    """CLK high in the first half of each period, RST falling 20 ns after a rising edge,
+    and each decision appearing on BS 5 ns after the CLK falling edge that makes it."""
+    cycles = len(bits) + 4
+    stop = stop or RELEASE + (cycles + 20) * PERIOD
+    time = np.arange(0, stop, 1e-9)
+    reset = VDDD * np.clip((RELEASE + EDGE - time) / EDGE, 0, 1)
+    bitstream = np.zeros_like(time)
+    first_fall = RELEASE - 0.02e-6 + PERIOD / 2
+    for k, bit in enumerate(bits):
+        start = first_fall + k * PERIOD + 5e-9
+        bitstream[(time >= start) & (time < start + PERIOD)] = VDDD * bit
+    if vout is None:
+        vout = np.full_like(time, 0.06)
+    else:
+        vout = vout(time)
+    with open(path, "w") as handle:
+        handle.write(" time clk rst bs vout\n")
+        for row in zip(time, clock(time), reset, bitstream, vout):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def test_reading_of_a_known_bitstream(tmp_path):
+    bits = loop.decisions(0.4, 128)
+    figures = conversion.measure(write_table(tmp_path / "t.txt", bits), 95.0, VDDD, LINEAR_MAP)
+    assert figures["modulator_x"] == pytest.approx(0.4, abs=2.5e-4)
+    assert figures["error_c"] == pytest.approx(5.0, abs=0.1)
+    assert figures["reading_c"] == pytest.approx(100.0, abs=0.1)
+
+
+def test_error_sign_follows_true_temperature(tmp_path):
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128))
+    assert conversion.measure(path, 105.0, VDDD, LINEAR_MAP)["error_c"] == pytest.approx(-5.0, abs=0.1)
+
+
+def test_bits_counted_one_cycle_late_are_caught(tmp_path):
+    bits = loop.decisions(0.4, 129)
+    late = write_table(tmp_path / "late.txt", bits[1:])
+    x = conversion.measure(late, 100.0, VDDD, LINEAR_MAP)["modulator_x"]
+    assert abs(x - 0.4) > 2.5e-3
+
+
+def test_settling_of_an_exponential(tmp_path):
+    tau = 10e-6
+    step = 5e-3
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128), vout=lambda t: 0.06 + step * np.exp(-t / tau))
+    band = 0.1 / 400 * 1.2 / 8
+    expected = tau * np.log(step / band)
+    settle = conversion.measure(path, 100.0, VDDD, LINEAR_MAP)["settle_us"] * 1e-6
+    assert expected <= settle <= expected + PERIOD / 2 + 1e-9
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_time_takes_the_last_excursion(sign):
+    times = np.arange(10) * 1.0
+    values = np.zeros(10)
+    values[2] = sign * 5
+    values[6] = -sign * 3
+    assert conversion.settle_time(times, values, 0.0, 1.0) == 7.0
+    values[6] = 0
+    assert conversion.settle_time(times, values, 0.0, 1.0) == 3.0
+
+
+def test_settle_time_of_a_run_that_never_settles():
+    times = np.arange(5) * 1.0
+    assert conversion.settle_time(times, [0, 0, 0, 0, 9], 0.0, 1.0) == 4.0
+
+
+def test_too_short_a_run_fails(tmp_path):
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128), stop=RELEASE + 60 * PERIOD)
+    with pytest.raises(conversion.ConversionError):
+        conversion.measure(path, 27.0, VDDD, LINEAR_MAP)
+
+
+def test_reset_that_never_falls_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time clk rst bs vout\n 0 0 1.2 0 0.05\n 1e-6 1.2 1.2 0 0.05\n")
+    with pytest.raises(conversion.ConversionError):
+        conversion.measure(path, 27.0, VDDD, LINEAR_MAP)
+
+
+def test_missing_file_fails_with_message(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["conversion_garbled.txt", "conversion_no_bs.txt", "conversion_short_row.txt"])
+def test_garbled_tables_fail(tmp_path, monkeypatch, capsys, case):
+    from pathlib import Path
+    source = Path(__file__).parent / "cases" / case
+    (tmp_path / conversion.TABLE).write_text(source.read_text())
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("conversion:")
+
+
+def test_missing_temperature_fails(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / conversion.TABLE, loop.decisions(0.4, 128))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def test_crossings_are_interpolated_in_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, signal, 0.25, +1) == pytest.approx([0.25, 2.25])
+    assert crossings(time, signal, 0.25, -1) == pytest.approx([1.75])
+
+
+def test_table_with_a_text_value_fails(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" time clk\n 0 0\n 1 nan\n")
+    with pytest.raises(WaveformError):
+        read_table(path, ["clk"])
