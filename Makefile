@@ -26,10 +26,10 @@ reading:
 map:
 	signoff sim $(CONFIG) linearity --corner tt
 	$(PYTHON) -m pautherm.fit_map build/signoff/pautherm.sim.linearity/spec/linearity/tt/linearity_vout.txt \
-		--run "signoff sim $(CONFIG) linearity --corner tt (schematic)"
+		--run "signoff sim $(CONFIG) linearity --corner tt, schematic, $$(date -u +%F)"
 
 results:
-	$(PYTHON) -m pautherm.results build/signoff/pautherm/spec/values.csv
+	$(PYTHON) -m pautherm.results build/signoff/pautherm/spec --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -15,10 +15,10 @@ vrefn refn_source 0 0
 rrefn refn_source refn 50
 
 * HOST CLOCK AND RESET
-* RST falls 20 ns after the CLK rising edge at 110 us, as the decimator releases it
+* RST falls 20 ns after the CLK rising edge at 20 us, as the decimator releases it
 vclk clk_source 0 pulse(0 {vddd} 0 2n 2n 498n 1u)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 {vddd} 110.02u {vddd} 110.022u 0)
+vrst rst_source 0 pwl(0 {vddd} 20.02u {vddd} 20.022u 0)
 rrst rst_source rst 50
 
 xdut vdd vddd 0 refp refn clk rst bs pautherm
@@ -27,21 +27,53 @@ xdut vdd vddd 0 refp refn clk rst bs pautherm
 cbs bs 0 20f
 
 .save v(clk) v(rst) v(bs) v(xdut.outp) v(xdut.outn) i(vdd) i(vddd)
+.save v(xdut.xcore.c1) v(xdut.icorr) v(xdut.xbias.x3) v(xdut.xbias.x4) v(xdut.xbias.e4)
+.save v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.xmod.vcm)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 241u 0 10n
+* Start from zero volts, as the supply ramp does. An operating point at VDD = 0 fails.
+tran 2n 151u 0 10n uic
 let vout = v(xdut.outp) - v(xdut.outn)
 let clk = v(clk)
 let rst = v(rst)
 let bs = v(bs)
 wrdata conversion.txt clk rst bs vout
-meas tran idd_avg avg i(vdd) from=110.5u to=238.5u
-meas tran iddd_avg avg i(vddd) from=110.5u to=238.5u
+meas tran idd_avg avg i(vdd) from=20.5u to=148.5u
+meas tran iddd_avg avg i(vddd) from=20.5u to=148.5u
 let idd_ua = -idd_avg * 1e6
 let iddd_ua = -iddd_avg * 1e6
 echo "idd_ua = $&idd_ua"
 echo "iddd_ua = $&iddd_ua"
+
+* PEAK VCE OVER THE POWER-UP, Q1 Q2 Q3 Q4
+let vce_q1 = vecmax(v(xdut.xcore.c1))
+let vce_q2 = vecmax(v(xdut.icorr))
+let vce_q3 = vecmax(v(xdut.xbias.x3))
+let vce_q4 = vecmax(v(xdut.xbias.x4) - v(xdut.xbias.e4))
+let vce_peak_v = vce_q1
+let vce_peak_v = vce_q2 + (vce_peak_v - vce_q2 + abs(vce_peak_v - vce_q2))/2
+let vce_peak_v = vce_q3 + (vce_peak_v - vce_q3 + abs(vce_peak_v - vce_q3))/2
+let vce_peak_v = vce_q4 + (vce_peak_v - vce_q4 + abs(vce_peak_v - vce_q4))/2
+echo "vce_peak_v = $&vce_peak_v"
+
+* INTEGRATOR OUTPUTS AGAINST THEIR COMMON MODE, DURING THE CONVERSION
+meas tran int1p_high max v(xdut.xmod.o1p,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int1p_low min v(xdut.xmod.o1p,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int1n_high max v(xdut.xmod.o1n,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int1n_low min v(xdut.xmod.o1n,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int2p_high max v(xdut.xmod.o2p,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int2p_low min v(xdut.xmod.o2p,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int2n_high max v(xdut.xmod.o2n,xdut.xmod.vcm) from=20.5u to=150u
+meas tran int2n_low min v(xdut.xmod.o2n,xdut.xmod.vcm) from=20.5u to=150u
+echo "int1_swing_high_v = $&int1p_high"
+echo "int1_swing_high_v = $&int1n_high"
+echo "int1_swing_low_v = $&int1p_low"
+echo "int1_swing_low_v = $&int1n_low"
+echo "int2_swing_high_v = $&int2p_high"
+echo "int2_swing_high_v = $&int2n_high"
+echo "int2_swing_low_v = $&int2p_low"
+echo "int2_swing_low_v = $&int2n_low"
 .endc
 .end

@@ -88,3 +88,38 @@ the last column names the bench or test that covers it.
      - One power-up-and-conversion deck per corner, ``minutes`` set per
        bench, the CPU time of one run recorded.
      - CI prints its wall time; README records the CPU time of one run
+   * - S1
+     - The plan did not say which CLK edge fires the comparator or which edge
+       carries d[0]. A stale reset-state bit taken as d[0] gets weight N and
+       shifts the rest, which moves the 27 C reading by +8 or -18 C.
+     - serious
+     - The comparator decides when P1 falls (CLK falling edge), RST is
+       released just after a CLK rising edge, and d[0] is the bit on BS at
+       the first rising edge after the first falling edge after release
+       (README, conversion timing). The conversion deck drives RST by this
+       rule. Replaying the deck's BS through the RTL waits for the decimator.
+     - ``tests/test_conversion.py`` fails a bitstream counted one cycle
+       late; the RTL replay is on the pending list
+   * - S2
+     - An ICORR made from an rppd/rsil ratio moves with two layers that the
+       sign-off corners move together. With rsil 10 % high and rppd 10 %
+       low the reading moves by about 4 C and 150 mK of curvature returns.
+     - serious
+     - The rsil candidate was not built. ICORR is a translinear square of
+       the PTAT current over a VBE/R2 plus PTAT reference, with R1, R2 and
+       R3 all of rppd. R2 alone at 0.9 and 1.1 times its value gives
+       +17.8/-32.8 and +18.7/-8.0 mK at tt (scratch runs of the linearity
+       bench).
+     - linearity ``nonlinearity_mk`` at every corner
+   * - S3
+     - R3 (257 kΩ) noise above the Q1 loop's bandwidth reaches B1 and is
+       folded by the 1 MHz sampling, about 24 mK in a 1 ms conversion,
+       which a baseband noise density does not show.
+     - moderate
+     - R3 is bypassed by a 1 pF cap_cmim, with A1 and A2 still at 75
+       degrees of phase margin. The full-band .noise integral of
+       V(OUTP, OUTN) with both 2 pF loads, 1 Hz to 1 GHz, falls from 137.6
+       to 101.1 µV rms at tt, which is about 15 mK after a 1000-cycle sinc²
+       conversion. The model must take core noise as this folded full-band
+       figure.
+     - resolution row of the model, on the pending list

@@ -18,15 +18,26 @@ VREF = 1.2
 INPUT_RATIO = 8.0
 
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def read_vout(path):
+    """Temperature (C) and VOUT (V), as ngspice's wrdata writes them, with or without a header."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in enumerate(lines, start=1):
         fields = line.split()
+        if number == 1 and fields and not _is_number(fields[0]):
+            continue
         try:
             rows.append([float(fields[0]), float(fields[1])])
         except (IndexError, ValueError) as error:

@@ -19,6 +19,13 @@ def test_quadratic_law_is_recovered(tmp_path):
     assert reading.temperature(0.36, coefficients) > reading.temperature(0.35, coefficients)
 
 
+def test_table_without_header_is_read(tmp_path):
+    table = tmp_path / "vout.txt"
+    table.write_text("".join(f" {t:.6e} {1e-3 + 179e-6 * t:.9e}\n" for t in range(-40, 130, 5)))
+    temperature, vout = fit_map.read_vout(table)
+    assert temperature[0] == -40 and len(vout) == 34
+
+
 def test_garbled_table_fails(tmp_path):
     table = tmp_path / "vout.txt"
     table.write_text(" temp-sweep vout\n -40 0.04\n -35 O.041\n")

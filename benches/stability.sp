@@ -1,0 +1,445 @@
+loop stability of a1, a2 and the integrator amplifiers
+.include ../design/integrator_ota.sp
+
+* SUPPLY
+vsupply vsource 0 {vdd}
+rsupply vsource vdd 10
+
+* BIAS AND A COMPLETE CORE
+* The complete core is loaded as in use and gives the sink bias (xcore.vbn) to the opened loops.
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ptat_bias
+xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
+xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vcm cm 0 0.9
+xsamplep outp cm cap_cmim w=36.5u l=36.5u
+xsamplen outn cm cap_cmim w=36.5u l=36.5u
+
+* SECOND BIAS FOR THE OPENED LOOPS
+xbias_loop vdd 0 vbp_loop vbpc_loop icorr_loop ib1_loop ib2_loop ptat_bias
+xload1_loop ib1_loop ib1_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload2_loop ib2_loop ib2_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* A1 LOOP, OPENED AT B1
+* The same branch and driver cells as in dvbe_core, with the probe between the follower and B1.
+xq1side vdd 0 vbp_loop vbpc_loop c1 t b1 ra1 rb1 dvbe_q1
+xdriver1 vdd 0 c1 t b1_drive ra1 rb1 vbp_loop xcore.vbn base_driver sink_units=2
+vprobe1 b1_drive b1 dc 0 ac {1-injection}
+iprobe1 0 b1 dc 0 ac {injection}
+cwire1 b1 0 20f   ; est. wire load
+xsample1 b1 cm cap_cmim w=36.5u l=36.5u
+
+* A2 LOOP, OPENED AT B2
+xq2side vdd 0 vbp_loop vbpc_loop icorr_loop b2 ra2 rb2 dvbe_q2
+xdriver2 vdd 0 icorr_loop b2 b2_drive ra2 rb2 vbp_loop xcore.vbn base_driver sink_units=1
+vprobe2 b2_drive b2 dc 0 ac {1-injection}
+iprobe2 0 b2 dc 0 ac {injection}
+cwire2 b2 0 20f   ; est. wire load
+xsample2 b2 cm cap_cmim w=36.5u l=36.5u
+
+.param injection=0
+
+* INTEGRATOR AMPLIFIERS
+* Both integrators are held in P2 (charge transfer), the phase with the
+* heaviest feedback network. The differential loop is opened at the summing
+* nodes, between the capacitor network and the amplifier gates, and the
+* common-mode loop between the feedback capacitors and the steered sinks.
+* Tian's method needs one voltage and one current injection at each opening,
+* so the loading of the gates on the capacitor network is taken into account.
+
+.param unit=12.87u
+.param vcm={vdd/2}
+
+* SUPPLIES AND PHASES
+vdd1 vdd1 0 {vdd}
+vdd2 vdd2 0 {vdd}
+vbias vdda 0 {vdd}
+vcmsrc vcms 0 {vcm}
+rcm vcms vcm 1k
+ccm vcm 0 10p
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+
+* bias currents from a cascoded PMOS output, about 100 Mohm
+ib1 vdda ota_ib1 2u
+rib1 vdda ota_ib1 100meg
+ib2 vdda ota_ib2 2u
+rib2 vdda ota_ib2 100meg
+
+* FIRST INTEGRATOR
+xa1 vdd1 0 g1p g1n o1p o1n ota_ib1 c1g integrator_ota_amplifier mult=2
+xc1 vdd1 0 o1p o1n c1n vcm ota_ib1 p1 p1b p2 p2b integrator_ota_cmfb
+
+* loop openings
+vt1p s1p g1n dc 0 ac 0
+vt1n s1n g1p dc 0 ac 0
+vt1c c1n c1g dc 0 ac 0
+it1p 0 s1p dc 0 ac 0
+it1n 0 s1n dc 0 ac 0
+it1c 0 c1n dc 0 ac 0
+
+* input, reference and integrating capacitors, P2 connections
+xcin1p l1p s1x cap_cmim w={unit} l={unit} m=8
+xcin1n l1n s1y cap_cmim w={unit} l={unit} m=8
+xcref1p r1p s1x cap_cmim w={unit} l={unit}
+xcref1n r1n s1y cap_cmim w={unit} l={unit}
+xcint1p o1p s1p cap_cmim w={unit} l={unit} m=4
+xcint1n o1n s1n cap_cmim w={unit} l={unit} m=4
+* switch resistance and source impedance
+rsw1p s1x s1p 3k
+rsw1n s1y s1n 3k
+rl1p l1p vin 3k
+rl1n l1n vin 3k
+rr1p r1p ref1p 3k
+rr1n r1n ref1n 3k
+vinsrc vin 0 0.8
+* reference plates switch from REFN to REFP at 100 ns, the largest step
+vref1p ref1p 0 pwl(0 0 100n 0 102n 1.2)
+vref1n ref1n 0 pwl(0 1.2 100n 1.2 102n 0)
+* est. wire load
+cw1sp s1p 0 40f
+cw1sn s1n 0 40f
+cw1op o1p 0 40f
+cw1on o1n 0 40f
+* second integrator's input switches, open in P2
+cn1p o1p 0 10f
+cn1n o1n 0 10f
+
+* DC paths for the operating point only
+rdc1p o1p s1p 1e12
+rdc1n o1n s1n 1e12
+bcm1 c1dc 0 v=v(ota_ib1)+0.5*(v(o1p)+v(o1n))-v(vcm)
+rcmdc1 c1dc c1n 1e9
+
+* SECOND INTEGRATOR
+xa2 vdd2 0 g2p g2n o2p o2n ota_ib2 c2g integrator_ota_amplifier mult=1
+xc2 vdd2 0 o2p o2n c2n vcm ota_ib2 p1 p1b p2 p2b integrator_ota_cmfb
+
+vt2p s2p g2n dc 0 ac 0
+vt2n s2n g2p dc 0 ac 0
+vt2c c2n c2g dc 0 ac 0
+it2p 0 s2p dc 0 ac 0
+it2n 0 s2n dc 0 ac 0
+it2c 0 c2n dc 0 ac 0
+
+xcin2p l2p s2x cap_cmim w={unit} l={unit} m=2
+xcin2n l2n s2y cap_cmim w={unit} l={unit} m=2
+xcref2p r2p s2x cap_cmim w={unit} l={unit}
+xcref2n r2n s2y cap_cmim w={unit} l={unit}
+xcint2p o2p s2p cap_cmim w={unit} l={unit} m=2
+xcint2n o2n s2n cap_cmim w={unit} l={unit} m=2
+rsw2p s2x s2p 3k
+rsw2n s2y s2n 3k
+rl2p l2p vcm 3k
+rl2n l2n vcm 3k
+rr2p r2p ref1p 3k
+rr2n r2n ref1n 3k
+cw2sp s2p 0 30f
+cw2sn s2n 0 30f
+cw2op o2p 0 30f
+cw2on o2n 0 30f
+* comparator input pair
+cn2p o2p 0 20f
+cn2n o2n 0 20f
+
+rdc2p o2p s2p 1e12
+rdc2n o2n s2n 1e12
+bcm2 c2dc 0 v=v(ota_ib2)+0.5*(v(o2p)+v(o2n))-v(vcm)
+rcmdc2 c2dc c2n 1e9
+
+* HOLD PHASE, BOTH INTEGRATORS IN P1
+* The summing nodes see little more than the integrating capacitors, so the
+* feedback factor is near one. The first integrator drives the second one's
+* sampling capacitors and the second drives the comparator.
+vh1 h1 0 {vdd}
+vh1b h1b 0 0
+vh2 h2 0 0
+vh2b h2b 0 {vdd}
+vdd3 vdd3 0 {vdd}
+vdd4 vdd4 0 {vdd}
+ib3 vdda ib3 2u
+rib3 vdda ib3 100meg
+ib4 vdda ib4 2u
+rib4 vdda ib4 100meg
+
+xa3 vdd3 0 g3p g3n o3p o3n ib3 c3g integrator_ota_amplifier mult=2
+xc3 vdd3 0 o3p o3n c3n vcm ib3 h1 h1b h2 h2b integrator_ota_cmfb
+vt3p s3p g3n dc 0 ac 0
+vt3n s3n g3p dc 0 ac 0
+vt3c c3n c3g dc 0 ac 0
+it3p 0 s3p dc 0 ac 0
+it3n 0 s3n dc 0 ac 0
+it3c 0 c3n dc 0 ac 0
+xcint3p o3p s3p cap_cmim w={unit} l={unit} m=4
+xcint3n o3n s3n cap_cmim w={unit} l={unit} m=4
+* open plate switches and wire
+cw3sp s3p 0 50f
+cw3sn s3n 0 50f
+cw3op o3p 0 40f
+cw3on o3n 0 40f
+* second integrator's sampling capacitors through their switches
+rs3p o3p l3p 3k
+rs3n o3n l3n 3k
+xcs3p l3p vcm cap_cmim w={unit} l={unit} m=2
+xcs3n l3n vcm cap_cmim w={unit} l={unit} m=2
+rdc3p o3p s3p 1e12
+rdc3n o3n s3n 1e12
+bcm3 c3dc 0 v=v(ib3)+0.5*(v(o3p)+v(o3n))-v(vcm)
+rcmdc3 c3dc c3n 1e9
+
+xa4 vdd4 0 g4p g4n o4p o4n ib4 c4g integrator_ota_amplifier mult=1
+xc4 vdd4 0 o4p o4n c4n vcm ib4 h1 h1b h2 h2b integrator_ota_cmfb
+vt4p s4p g4n dc 0 ac 0
+vt4n s4n g4p dc 0 ac 0
+vt4c c4n c4g dc 0 ac 0
+it4p 0 s4p dc 0 ac 0
+it4n 0 s4n dc 0 ac 0
+it4c 0 c4n dc 0 ac 0
+xcint4p o4p s4p cap_cmim w={unit} l={unit} m=2
+xcint4n o4n s4n cap_cmim w={unit} l={unit} m=2
+cw4sp s4p 0 40f
+cw4sn s4n 0 40f
+cw4op o4p 0 30f
+cw4on o4n 0 30f
+* comparator input pair
+cn4p o4p 0 20f
+cn4n o4n 0 20f
+rdc4p o4p s4p 1e12
+rdc4n o4n s4n 1e12
+bcm4 c4dc 0 v=v(ib4)+0.5*(v(o4p)+v(o4n))-v(vcm)
+rcmdc4 c4dc c4n 1e9
+
+.control
+op
+let idd1 = -i(vdd1)*1e6
+let idd2 = -i(vdd2)*1e6
+let vocm1 = 0.5*(v(o1p)+v(o1n))
+let vocm2 = 0.5*(v(o2p)+v(o2n))
+echo "integrator1_idd_ua = $&idd1"
+echo "integrator2_idd_ua = $&idd2"
+echo "integrator1_output_cm_v = $&vocm1"
+echo "integrator2_output_cm_v = $&vocm2"
+
+* differential mode, voltage then current injection
+alter vt1p ac = 0.5
+alter vt1n ac = -0.5
+alter vt2p ac = 0.5
+alter vt2n ac = -0.5
+alter vt3p ac = 0.5
+alter vt3n ac = -0.5
+alter vt4p ac = 0.5
+alter vt4n ac = -0.5
+ac dec 40 10 1g
+let va3 = v(s3p)-v(s3n)
+let ja3 = i(vt3p)-i(vt3n)
+let va4 = v(s4p)-v(s4n)
+let ja4 = i(vt4p)-i(vt4n)
+let va1 = v(s1p)-v(s1n)
+let ja1 = i(vt1p)-i(vt1n)
+let va2 = v(s2p)-v(s2n)
+let ja2 = i(vt2p)-i(vt2n)
+let gain1 = db((v(o1p)-v(o1n))/(v(g1p)-v(g1n)))
+let gain2 = db((v(o2p)-v(o2n))/(v(g2p)-v(g2n)))
+meas ac dcgain1 find gain1 at=20
+meas ac dcgain2 find gain2 at=20
+set gainvalue1 = "$&dcgain1"
+set gainvalue2 = "$&dcgain2"
+alter vt1p ac = 0
+alter vt1n ac = 0
+alter vt2p ac = 0
+alter vt2n ac = 0
+alter vt3p ac = 0
+alter vt3n ac = 0
+alter vt4p ac = 0
+alter vt4n ac = 0
+alter it3p ac = 0.5
+alter it3n ac = -0.5
+alter it4p ac = 0.5
+alter it4n ac = -0.5
+alter it1p ac = 0.5
+alter it1n ac = -0.5
+alter it2p ac = 0.5
+alter it2n ac = -0.5
+ac dec 40 10 1g
+let vb1 = v(s1p)-v(s1n)
+let jb1 = i(vt1p)-i(vt1n)
+let vb2 = v(s2p)-v(s2n)
+let jb2 = i(vt2p)-i(vt2n)
+let vb3 = v(s3p)-v(s3n)
+let jb3 = i(vt3p)-i(vt3n)
+let vb4 = v(s4p)-v(s4n)
+let jb4 = i(vt4p)-i(vt4n)
+alter it3p ac = 0
+alter it3n ac = 0
+alter it4p ac = 0
+alter it4n ac = 0
+alter it1p ac = 0
+alter it1n ac = 0
+alter it2p ac = 0
+alter it2n ac = 0
+
+* common mode, voltage then current injection
+alter vt1c ac = 1
+alter vt2c ac = 1
+alter vt3c ac = 1
+alter vt4c ac = 1
+ac dec 40 10 1g
+let vc3 = v(c3n)
+let jc3 = i(vt3c)
+let vc4 = v(c4n)
+let jc4 = i(vt4c)
+let vc1 = v(c1n)
+let jc1 = i(vt1c)
+let vc2 = v(c2n)
+let jc2 = i(vt2c)
+alter vt1c ac = 0
+alter vt2c ac = 0
+alter vt3c ac = 0
+alter vt4c ac = 0
+alter it1c ac = 1
+alter it2c ac = 1
+alter it3c ac = 1
+alter it4c ac = 1
+ac dec 40 10 1g
+let vd3 = v(c3n)
+let jd3 = i(vt3c)
+let vd4 = v(c4n)
+let jd4 = i(vt4c)
+let vd1 = v(c1n)
+let jd1 = i(vt1c)
+let vd2 = v(c2n)
+let jd2 = i(vt2c)
+
+* loop gains, positive at DC for negative feedback
+let dm1 = -1/(1-1/(2*(ac1.ja1*ac2.vb1-ac1.va1*ac2.jb1)+ac1.va1+ac2.jb1))
+let dm2 = -1/(1-1/(2*(ac1.ja2*ac2.vb2-ac1.va2*ac2.jb2)+ac1.va2+ac2.jb2))
+let cm1 = -1/(1-1/(2*(ac3.jc1*vd1-ac3.vc1*jd1)+ac3.vc1+jd1))
+let cm2 = -1/(1-1/(2*(ac3.jc2*vd2-ac3.vc2*jd2)+ac3.vc2+jd2))
+let mdm1 = db(dm1)
+let mdm2 = db(dm2)
+let mcm1 = db(cm1)
+let mcm2 = db(cm2)
+let pdm1 = 180 + 180/pi*cph(dm1)
+let pdm2 = 180 + 180/pi*cph(dm2)
+let pcm1 = 180 + 180/pi*cph(cm1)
+let pcm2 = 180 + 180/pi*cph(cm2)
+meas ac ugfdm1 when mdm1=0
+meas ac pmdm1 find pdm1 when mdm1=0
+meas ac ugfdm2 when mdm2=0
+meas ac pmdm2 find pdm2 when mdm2=0
+meas ac ugfcm1 when mcm1=0
+meas ac pmcm1 find pcm1 when mcm1=0
+meas ac ugfcm2 when mcm2=0
+meas ac pmcm2 find pcm2 when mcm2=0
+let dm3 = -1/(1-1/(2*(ac1.ja3*ac2.vb3-ac1.va3*ac2.jb3)+ac1.va3+ac2.jb3))
+let dm4 = -1/(1-1/(2*(ac1.ja4*ac2.vb4-ac1.va4*ac2.jb4)+ac1.va4+ac2.jb4))
+let cm3 = -1/(1-1/(2*(ac3.jc3*vd3-ac3.vc3*jd3)+ac3.vc3+jd3))
+let cm4 = -1/(1-1/(2*(ac3.jc4*vd4-ac3.vc4*jd4)+ac3.vc4+jd4))
+let mdm3 = db(dm3)
+let mdm4 = db(dm4)
+let mcm3 = db(cm3)
+let mcm4 = db(cm4)
+let pdm3 = 180 + 180/pi*cph(dm3)
+let pdm4 = 180 + 180/pi*cph(dm4)
+let pcm3 = 180 + 180/pi*cph(cm3)
+let pcm4 = 180 + 180/pi*cph(cm4)
+meas ac pmdm3 find pdm3 when mdm3=0
+meas ac pmdm4 find pdm4 when mdm4=0
+meas ac pmcm3 find pcm3 when mcm3=0
+meas ac pmcm4 find pcm4 when mcm4=0
+meas ac ugfdm3 when mdm3=0
+meas ac ugfdm4 when mdm4=0
+let udm3 = ugfdm3/1e6
+let udm4 = ugfdm4/1e6
+let udm1 = ugfdm1/1e6
+let udm2 = ugfdm2/1e6
+let ucm1 = ugfcm1/1e6
+let ucm2 = ugfcm2/1e6
+echo "integrator_phase_margin_deg = $&pmdm1"
+echo "integrator_phase_margin_deg = $&pmcm1"
+echo "integrator_phase_margin_deg = $&pmdm2"
+echo "integrator_phase_margin_deg = $&pmcm2"
+echo "integrator1_dm_phase_margin_deg = $&pmdm1"
+echo "integrator1_cm_phase_margin_deg = $&pmcm1"
+echo "integrator2_dm_phase_margin_deg = $&pmdm2"
+echo "integrator2_cm_phase_margin_deg = $&pmcm2"
+echo "integrator1_dm_ugf_mhz = $&udm1"
+echo "integrator1_cm_ugf_mhz = $&ucm1"
+echo "integrator2_dm_ugf_mhz = $&udm2"
+echo "integrator2_cm_ugf_mhz = $&ucm2"
+echo "integrator1_hold_dm_phase_margin_deg = $&pmdm3"
+echo "integrator1_hold_cm_phase_margin_deg = $&pmcm3"
+echo "integrator2_hold_dm_phase_margin_deg = $&pmdm4"
+echo "integrator2_hold_cm_phase_margin_deg = $&pmcm4"
+echo "integrator1_hold_dm_ugf_mhz = $&udm3"
+echo "integrator2_hold_dm_ugf_mhz = $&udm4"
+echo "integrator1_dc_gain_db = $gainvalue1"
+echo "integrator2_dc_gain_db = $gainvalue2"
+
+* SETTLING OF THE LARGEST TRANSFER STEP
+* The transfer phase lasts about 480 ns less the non-overlap, and the step
+* starts at 100 ns, so the output is read at 560 ns.
+tran 1n 3u
+let d1 = v(o1p)-v(o1n)
+let d2 = v(o2p)-v(o2n)
+meas tran d1start find d1 at=95n
+meas tran d1end find d1 at=560n
+meas tran d1final find d1 at=3u
+meas tran d2start find d2 at=95n
+meas tran d2end find d2 at=560n
+meas tran d2final find d2 at=3u
+let step1 = d1final-d1start
+let step2 = d2final-d2start
+let err1 = abs(d1end-d1final)/abs(step1)*1e6
+let err2 = abs(d2end-d2final)/abs(step2)*1e6
+echo "integrator1_step_v = $&step1"
+echo "integrator1_settling_error_ppm = $&err1"
+echo "integrator2_step_v = $&step2"
+echo "integrator2_settling_error_ppm = $&err2"
+
+* A1 AND A2
+save b1 b2 i(vprobe1) i(vprobe2) outp outn
+
+* TIAN: VOLTAGE INJECTION, THEN CURRENT INJECTION
+alterparam injection=0
+reset
+ac dec 20 100 1g
+let v1 = v(b1)
+let v2 = v(b2)
+alterparam injection=1
+reset
+ac dec 20 100 1g
+let i1 = i(vprobe1)
+let i2 = i(vprobe2)
+let tv1 = -(ac5.v1 + 1)/ac5.v1
+let ti1 = -i1/(1 + i1)
+let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let tv2 = -(ac5.v2 + 1)/ac5.v2
+let ti2 = -i2/(1 + i2)
+let t2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let mag1 = db(t1)
+let mag2 = db(t2)
+let phase1 = 180/pi*cph(t1)
+let phase2 = 180/pi*cph(t2)
+
+* MARGINS
+meas ac ugf1 when mag1=0 fall=last
+meas ac ugf2 when mag2=0 fall=last
+meas ac ph1 find phase1 at=ugf1
+meas ac ph2 find phase2 at=ugf2
+let pm1 = 180 + ph1
+let pm2 = 180 + ph2
+let f1 = ugf1/1e6
+let f2 = ugf2/1e6
+let dc1gain = mag1[0]
+let dc2gain = mag2[0]
+echo "a1_phase_margin_deg = $&pm1"
+echo "a2_phase_margin_deg = $&pm2"
+echo "a1_unity_gain_mhz = $&f1"
+echo "a2_unity_gain_mhz = $&f2"
+echo "a1_dc_loop_gain_db = $&dc1gain"
+echo "a2_dc_loop_gain_db = $&dc2gain"
+.endc
+.end

@@ -1,0 +1,141 @@
+* ptat_bias
+
+.subckt ptat_bias VDD VSS VBP VBPC ICORR IB1 IB2
+
+* DELTA-VBE CELL
+xq3 x3 x3 VSS VSS npn13G2
+xq4_1 x4 x3 e4 VSS npn13G2
+xq4_2 x4 x3 e4 VSS npn13G2
+xq4_3 x4 x3 e4 VSS npn13G2
+xq4_4 x4 x3 e4 VSS npn13G2
+xq4_5 x4 x3 e4 VSS npn13G2
+xq4_6 x4 x3 e4 VSS npn13G2
+xq4_7 x4 x3 e4 VSS npn13G2
+xq4_8 x4 x3 e4 VSS npn13G2
+xr1_1 e4 r1m VSS rppd w=1u l=52.3u b=0   ; R1 = 2 units of R3
+xr1_2 r1m VSS VSS rppd w=1u l=52.3u b=0
+
+* NPN CASCODES
+* xmn3 is diode-connected, so x4 tracks x3 and both cell transistors run near VCB = 0.
+xmn3 g34 g34 x3 VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmn4 VBP g34 x4 VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* PMOS MIRROR, LOW-VOLTAGE CASCODE DIODE ON THE Q4 SIDE
+xmp4 s4 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp4c VBP VBPC s4 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp3c g34 VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CASCODE GATE
+xmp5 s5 VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; quarter unit
+xmp5c vbn VBPC s5 VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn5 vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn6 VBPC vbn VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpc VBPC VBPC VDD VDD sg13_hv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 1/16 of the mirror's W/L at 1/4 of its current: VSG about 0.5 V higher
+
+* BIAS OUTPUTS
+xmpi1 si1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi1c IB1 VBPC si1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi2 si2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi2c IB2 VBPC si2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ICORR, CTAT HALF OF THE REFERENCE: VBE OF QX OVER R2
+* R2 is rppd like R1, so ICORR over the core current goes as delta-VBE over a
+* bandgap-like voltage and the sheet resistance drops out.
+xmpx sx VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; quarter unit
+xmpxc yx VBPC sx VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnxc yx g34 xc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xqx xc nx VSS VSS npn13G2
+xr2_1 nx r2_1 VSS rppd w=1u l=52.3u b=0
+xr2_2 r2_1 r2_2 VSS rppd w=1u l=52.3u b=0
+xr2_3 r2_2 r2_3 VSS rppd w=1u l=52.3u b=0
+xr2_4 r2_3 r2_4 VSS rppd w=1u l=52.3u b=0
+xr2_5 r2_4 r2_5 VSS rppd w=1u l=52.3u b=0
+xr2_6 r2_5 r2_6 VSS rppd w=1u l=52.3u b=0
+xr2_7 r2_6 r2_7 VSS rppd w=1u l=52.3u b=0
+xr2_8 r2_7 r2_8 VSS rppd w=1u l=52.3u b=0
+xr2_9 r2_8 r2_9 VSS rppd w=1u l=52.3u b=0
+xr2_10 r2_9 r2_10 VSS rppd w=1u l=52.3u b=0
+xr2_11 r2_10 r2_11 VSS rppd w=1u l=52.3u b=0
+xr2_12 r2_11 r2_12 VSS rppd w=1u l=52.3u b=0
+xr2_13 r2_12 r2_13 VSS rppd w=1u l=52.3u b=0
+xr2_14 r2_13 r2_14 VSS rppd w=1u l=52.3u b=0
+xr2_15 r2_14 r2_15 VSS rppd w=1u l=52.3u b=0
+xr2_16 r2_15 r2_16 VSS rppd w=1u l=52.3u b=0
+xr2_17 r2_16 r2_17 VSS rppd w=1u l=52.3u b=0
+xr2_18 r2_17 r2_18 VSS rppd w=1u l=52.3u b=0
+xr2_19 r2_18 r2_19 VSS rppd w=1u l=52.3u b=0
+xr2_20 r2_19 r2_20 VSS rppd w=1u l=52.3u b=0
+xr2_21 r2_20 r2_21 VSS rppd w=1u l=52.3u b=0
+xr2_22 r2_21 r2_22 VSS rppd w=1u l=52.3u b=0
+xr2_23 r2_22 r2_23 VSS rppd w=1u l=52.3u b=0
+xr2_24 r2_23 r2_24 VSS rppd w=1u l=52.3u b=0
+xr2_25 r2_24 r2_25 VSS rppd w=1u l=52.3u b=0
+xr2_26 r2_25 r2_26 VSS rppd w=1u l=52.3u b=0
+xr2_27 r2_26 r2_27 VSS rppd w=1u l=52.3u b=0
+xr2_28 r2_27 r2_28 VSS rppd w=1u l=52.3u b=0
+xr2_29 r2_28 r2_29 VSS rppd w=1u l=52.3u b=0
+xr2_30 r2_29 r2_30 VSS rppd w=1u l=52.3u b=0
+xr2_31 r2_30 VSS VSS rppd w=1u l=52.3u b=0
+xmnxf zx yx nx VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcyx yx VSS cap_cmim w=15u l=15u   ; loop compensation
+
+* ICORR, REFERENCE COPY AND PTAT HALF INTO NC
+xmpz sz zx VDD VDD sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmpzc zx VBPC sz VDD sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmpr sr zx VDD VDD sg13_hv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmprc nc VBPC sr VDD sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmpm1 sm1 VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two quarter units of PTAT current
+xmpm1c nc VBPC sm1 VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpm2 sm2 VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpm2c nc VBPC sm2 VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ICORR, TRANSLINEAR LOOP QA QC QB QD
+* Qc's collector servoes the shared emitter node ne through xmne, so Qc carries the
+* reference current and ICORR = Ia*Ib*Ac/(Ic*Ab), a PTAT square over a flat current.
+xmpa sa VBP VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; two units
+xmpac na VBPC sa VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xqa na na VSS VSS npn13G2
+xqc_1 nc na ne VSS npn13G2
+xqc_2 nc na ne VSS npn13G2
+xqc_3 nc na ne VSS npn13G2
+xqc_4 nc na ne VSS npn13G2
+xmne ne nc VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmpb sb VBP VDD VDD sg13_hv_pmos w=1u l=7.52u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about a quarter unit, L trims the ICORR level
+xmpbc nb VBPC sb VDD sg13_hv_pmos w=1u l=1.88u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xqb_1 nb nb ne VSS npn13G2
+xqb_2 nb nb ne VSS npn13G2
+xqb_3 nb nb ne VSS npn13G2
+xqb_4 nb nb ne VSS npn13G2
+xqb_5 nb nb ne VSS npn13G2
+xqb_6 nb nb ne VSS npn13G2
+xqb_7 nb nb ne VSS npn13G2
+xqb_8 nb nb ne VSS npn13G2
+xqb_9 nb nb ne VSS npn13G2
+xqb_10 nb nb ne VSS npn13G2
+xqb_11 nb nb ne VSS npn13G2
+xqb_12 nb nb ne VSS npn13G2
+xqb_13 nb nb ne VSS npn13G2
+xqb_14 nb nb ne VSS npn13G2
+xqb_15 nb nb ne VSS npn13G2
+xqb_16 nb nb ne VSS npn13G2
+xqd dc nb VSS VSS npn13G2
+xmndc zd g34 dc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ICORR OUTPUT MIRROR
+xmpd sd zd VDD VDD sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; unit density at 0.2 uA, so VBPC still suits the cascode
+xmpdc zd VBPC sd VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpo so zd VDD VDD sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpoc ICORR VBPC so VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* START-UP
+* The weak pull-up keeps su high until the cell current turns xmsoff on. Both mirror gates
+* are pulled, because a cascode gate left at VDD blocks every branch and the cell never starts.
+xmspu su VSS VDD VDD sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsoff su vbn VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsu VBP su VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsuc VBPC su VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+cwvbp VBP VSS 20f   ; est. wire load
+cwvbpc VBPC VSS 20f   ; est. wire load
+.ends ptat_bias

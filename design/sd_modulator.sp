@@ -1,0 +1,158 @@
+* sd_modulator
+.subckt sd_modulator VDD VDDD VSS INP INN REFP REFN CLK RST BS IB1 IB2
+
+* CLOCK AND DECISION
+xclock VDD VDDD VSS CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB LAT RSTH RSTHB clock_gen
+xdecide VDD VSS O2P O2N LAT Q QB comparator
+
+* COMMON-MODE REFERENCE
+* Two equal PMOS diodes, each with its well tied to its own source, carry the
+* same current at the same VSG and so split VDD in half at every corner.
+xvcmtop VCM VCM VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/10 for a leg of about 1 uA
+xvcmbot VSS VSS VCM VCM sg13_hv_pmos w=1u l=10u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xvcmcap VCM VSS cap_cmim w=24u l=24u m=4 $ 3.5 pF against the switching charge
+
+* DAC GATES
+* Q is stable through P2: the comparator decides as P1 falls and holds its
+* result until the next decision.
+xdacp VDD VSS P2D Q DACP sd_and
+xdacn VDD VSS P2D QB DACN sd_and
+
+* FIRST INTEGRATOR
+* Side P samples INP in P1 and INN in P2, side N the reverse, so only the
+* difference reaches the integrator. Cin = 8 Cref and Cint1 = 4 Cref, all
+* from one 0.25 pF unit.
+* capacitors
+xin1p A1P B1P cap_cmim w=12.87u l=12.87u m=8 $ 0.25 pF unit, perimeter included in the ratios
+xin1n A1N B1N cap_cmim w=12.87u l=12.87u m=8
+xref1p R1P B1P cap_cmim w=12.87u l=12.87u
+xref1n R1N B1N cap_cmim w=12.87u l=12.87u
+xint1p O1P S1P cap_cmim w=12.87u l=12.87u m=4
+xint1n O1N S1N cap_cmim w=12.87u l=12.87u m=4
+
+* input plates
+xsi1pa A1P P1D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ a few kohm, small beside the core's source
+xsi1pb A1P P2D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsi1na A1N P1D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsi1nb A1N P2D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+
+* reference plates, REFP on side P only when Q is high
+xsr1pa R1P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ NMOS passes 1.2 V with VDD on the gate
+xsr1pb R1P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1pc R1P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1na R1N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nb R1N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nc R1N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
+* summing-side plates, opened first
+xsb1p B1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsb1n B1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch
+
+* amplifier, side P sums into its inverting input
+xota1 VDD VSS S1N S1P O1P O1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
+
+* reset
+xrs1p O1P S1P VDD VSS RSTH RSTHB sd_transmission_gate
+xrs1n O1N S1N VDD VSS RSTH RSTHB sd_transmission_gate
+
+* est. wire load
+cwa1p A1P VSS 30f
+cwa1n A1N VSS 30f
+cwr1p R1P VSS 10f
+cwr1n R1N VSS 10f
+cwb1p B1P VSS 30f
+cwb1n B1N VSS 30f
+cws1p S1P VSS 30f
+cws1n S1N VSS 30f
+cwo1p O1P VSS 40f
+cwo1n O1N VSS 40f
+
+* SECOND INTEGRATOR
+* Cin2 = Cint2 = 2 units and Cref2 = 1 unit, for an input gain of 1 and a DAC
+* gain of 0.5. The input plates return to VCM in P2, so the first
+* integrator's transfer in that phase does not reach this one.
+* capacitors
+xin2p A2P B2P cap_cmim w=12.87u l=12.87u m=2
+xin2n A2N B2N cap_cmim w=12.87u l=12.87u m=2
+xref2p R2P B2P cap_cmim w=12.87u l=12.87u
+xref2n R2N B2N cap_cmim w=12.87u l=12.87u
+xint2p O2P S2P cap_cmim w=12.87u l=12.87u m=2
+xint2n O2N S2N cap_cmim w=12.87u l=12.87u m=2
+
+* input plates, CMOS because O1P and O1N swing 0.9 V
+xsi2pa A2P O1P VDD VSS P1D P1DB sd_transmission_gate
+xsi2pb A2P VCM VDD VSS P2D P2DB sd_transmission_gate
+xsi2na A2N O1N VDD VSS P1D P1DB sd_transmission_gate
+xsi2nb A2N VCM VDD VSS P2D P2DB sd_transmission_gate
+
+* reference plates
+xsr2pa R2P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2pb R2P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2pc R2P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2na R2N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2nb R2N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2nc R2N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
+* summing-side plates
+xsb2p B2P VCM S2P VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsb2n B2N VCM S2N VDD VSS P1 P1B P2 P2B sd_plate_switch
+
+* amplifier
+xota2 VDD VSS S2N S2P O2P O2N IB2 VCM P1 P1B P2 P2B integrator_ota mult=1
+
+* reset
+xrs2p O2P S2P VDD VSS RSTH RSTHB sd_transmission_gate
+xrs2n O2N S2N VDD VSS RSTH RSTHB sd_transmission_gate
+
+* The first decision after reset would see a tie. This capacitor lifts O2N
+* by some 20 mV as RSTH falls, so the first bit is 0, as the loop equations
+* assume, and the comparator never starts from a balanced input.
+xkick RSTH S2N cap_cmim w=2u l=2u $ 6 fF
+
+* est. wire load
+cwa2p A2P VSS 20f
+cwa2n A2N VSS 20f
+cwr2p R2P VSS 10f
+cwr2n R2N VSS 10f
+cwb2p B2P VSS 20f
+cwb2n B2N VSS 20f
+cws2p S2P VSS 20f
+cws2n S2N VSS 20f
+cwo2p O2P VSS 30f
+cwo2n O2N VSS 30f
+
+* BITSTREAM BUFFER
+* Both stages run from VDDD. The first takes Q at VDD level on its gates,
+* which the hv oxide allows, and so also shifts the level down.
+xbs1n QBD Q VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.36p ad=0.36p ps=2.4u pd=2.4u
+xbs1p QBD Q VDDD VDDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.6u pd=3.6u
+xbs2n BS QBD VSS VSS sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.6u pd=3.6u
+xbs2p BS QBD VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ hv PMOS is weak at 1.08 V
+* est. wire load
+cwbs BS VSS 20f
+.ends sd_modulator
+
+* CMOS SWITCH
+.subckt sd_transmission_gate A B VDD VSS ON OFF
+xn A ON B VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ for 0.5 pF and the reset, below 10 kohm
+xp A OFF B VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u $ twice the NMOS for mobility
+.ends sd_transmission_gate
+
+* SUMMING-SIDE PLATE SWITCHES
+* to VCM in P1 and to the summing node in P2
+.subckt sd_plate_switch PLATE VCM SUM VDD VSS P1 P1B P2 P2B
+xn1 PLATE P1 VCM VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u $ a few kohm, inside the integrator loop
+xp1 PLATE P1B VCM VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xn2 PLATE P2 SUM VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xp2 PLATE P2B SUM VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+.ends sd_plate_switch
+
+* AND GATE FOR THE DAC SWITCHES
+.subckt sd_and VDD VSS A B Y
+xna1 X A MID VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ minimum logic, the load is two 1u gates
+xna2 MID B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xpa1 X A VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xpa2 X B VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xni Y X VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xpi Y X VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+.ends sd_and

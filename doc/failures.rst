@@ -1,0 +1,139 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. All runs are on the
+schematic with the kit's typical models unless a corner is named.
+
+Core and bias
+-------------
+
+A2 latched with Q2 saturated
+   C2 settled at 59 mV. The PMOS input pair of A2, with its well at its
+   source, went into triode at the 0.63 V input level, because its loads sit
+   one VBE plus one VGS above ground. The pair's well now goes to VDD, so the
+   body effect lifts the tail and the pair stays saturated down to one VBE.
+
+R3-shorted core read NF = 1.14
+   The same triode fault, in A1, at the lower input level of the shorted core.
+   Fixed by the same well change.
+
+Start-up leakage at fast_hot, -40 C point
+   The linearity sweep read -205 mK at -40 C in the fast corner. The start-up
+   pull-up (L = 40 µm) overpowered its turn-off device and leaked current into
+   VBP. The pull-up is now 100 µm long, the turn-off device stronger and the
+   start-up device longer.
+
+Start-up deadlock on a supply ramp
+   VBPC stayed at VDD, so every cascode was off, and pulling VBP alone started
+   nothing: VBP sat at 0 V for 95 µs. The start-up leg now pulls VBPC too.
+
+Kink of +40 mK above 105 C
+   The eight Q2 units leak about 0.6 nA to the substrate at 125 C against one
+   unit on C1. Seven idle npn13G2 units on C1 balance the leakage, and ICORR was
+   trimmed again afterwards.
+
+ICORR under-corrected cold and over-corrected hot
+   Base currents that follow the current gain were lost in the translinear
+   loop. A four times larger Ib with four times more Qb units, and a doubled Ia
+   with half the Qc units, cut the corner spread at -40 C from 47 to 35 mK.
+
+Slow recovery from the sampling kick
+   With 3 pF on each collector the outputs took 805 ns to return within 18 µV
+   of a 70 fC kick. 2 pF gives 540 ns at 75 degrees of phase margin. This is
+   still longer than one phase at tt and slow_cold, and the conversion bench
+   judges its effect on the reading.
+
+Replica junctions stalled the whole-chain transient
+   The conversion run stopped with "timestep too small" in an A2 replica
+   junction, 4 µs into the supply ramp, and later at the first sampling kick.
+   The replica junctions run at zero current during power-up and when a kick
+   steers the pair, and the self-heating npn13G2 model stalls there. A 0.5 µA
+   bleed into each replica only moved the failure to 7 µs. The replicas are now
+   npn13G2_5t with the thermal terminal tied to VSS, which removes a warming of
+   well under 1 mK at their 0.25 µA.
+
+Clocking and comparator
+-----------------------
+
+Phase drivers on the wrong nodes
+   The P1D/P1DB and P2D/P2DB drivers were connected to the wrong inverter
+   outputs, which inverted P1D and tied P2D to P1's node. The polarities were
+   traced and fixed before the first run.
+
+Bent resistor length
+   An rppd written as ``l=200u b=8`` is 1.8 mm long, because the model takes
+   ``l`` per segment. The delays now give the segment length (``l=25u b=3``,
+   ``l=30u b=9``), measured at 52 kΩ and 156 kΩ.
+
+Non-overlap gaps too short
+   The first cut gave 10.2 ns from P1 to P2 and 6.9 ns from P1D to P2 at tt.
+   The RC part of the feedback delay was too small. The feedback rppd was
+   lengthened and tuned again after the driver changes.
+
+No operating point at slow_cold
+   With VDD present at time zero, gmin and source stepping failed, and the
+   fallback transient start failed on a level-shifter node. Latches balanced at
+   their metastable point, with nodes that barely conduct at -40 C. Every bench
+   that holds latches now ramps the supplies from 0 V.
+
+Correct-decision check passed on a failed run
+   In a failed slow_cold run the ±1 mV checks still read 1. Each sample is now
+   preset to mid-rail, so a missing sample counts as wrong, and a failed delay
+   measurement reads 1 s.
+
+Clock generator current
+   The first drivers (6/16 µm) gave 0.65 ns edges and about 9.6 µA of crowbar
+   current beyond the loads, 1.5 µA of it in each feedback inverter driven by
+   the slow RC edge. The drivers are now 2.5/6 µm with 0.8/2 µm pre-drivers, and
+   the feedback inverters are 2 µm long.
+
+Whole chain
+-----------
+
+Operating point at zero supply
+   The conversion deck's first run stopped in the operating point, which
+   ngspice solves at VDD = 0 before the ramp. The transient now starts with
+   ``uic`` from zero volts, which is the state that a supply ramp starts from.
+
+Conversion attempt 1: the core does not recover from the sampling kicks
+   The first whole-chain run at tt (``signoff sim signoff/pautherm.toml
+   conversion --corner tt``, 36.8 minutes of CPU) read x = 0.623 where the
+   linearity run gives 0.349, an error of +236 C through the frozen map. VOUT at the phase ends sat
+   near 90 mV against 52.3 mV at rest, and swung from -466 to +267 mV within
+   each cycle. Two causes were seen in a 16 µs run that saved the inner nodes:
+
+   - Each cross-coupled input capacitor carries the other output's voltage
+     into its node, so OUTN is kicked by about 120 mV in every phase. A kick on
+     B2 multiplies Q2's collector current, the 2 pF compensation node at C2 is
+     discharged, and the 2 µA mirror recharges it slowly. A2's follower sinks
+     only about 2 µA, so B2 undershoots to 150 mV below its final value and is
+     still recovering when the phase ends. The small-signal phase margin of
+     75 degrees does not describe this.
+   - VCM comes from a PMOS divider of about 1 µA with 3.5 pF, and the top
+     plates of the input capacitors pull it by 50 to 100 mV every cycle, so the
+     top plates add a common-mode kick of the same size to both outputs.
+
+   A scratch deck with the real core, the input capacitors and their MOS
+   switches, and bench sources holding VCM and the summing nodes, reproduces
+   the fault in one minute of CPU. The mean of VOUT at 20 phase ends against
+   52.29 mV at rest:
+
+   ========================================================  ===========
+   Variant                                                   VOUT (mV)
+   ========================================================  ===========
+   cross-coupled, summing nodes 50 mV below VCM (as built)   79.65
+   cross-coupled, summing nodes at VCM                       46.38
+   cross-coupled behind 20 kΩ                                45.86
+   own-input sampling, bottom plates shorted in P2           48.57
+   the same, summing nodes at VCM                            48.85
+   20 pF across OUTP and OUTN (oscillates at rest)           54.32
+   cross-coupled, follower sinks four times stronger         14.27
+   ========================================================  ===========
+
+   Only the stronger sinks bring the phase-end value to within 0.2 mV of its
+   own value at rest (14.47 mV), but they also move the offset of A1 and A2
+   from the replica loads, so the replicas must be scaled with the sink. The
+   next attempt therefore gives A1 and A2 a follower that sinks the sampling
+   charge as fast as it sources it, with the replicas at the same current
+   density, and a VCM buffer that holds the top plates. The design is not
+   changed in this round, and the conversion rows stay on the pending list.

@@ -1,0 +1,40 @@
+from pautherm import results
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met |
+| nonlinearity | -75 .. 75 | 22 | mK | slow_cold | -9 | 22 | met |
+"""
+VALUES = """row,where,value,unit,netlist
+conversion,tt,0.4,C,schematic
+nonlinearity,slow_cold,22,mK,schematic
+"""
+
+
+def setup(tmp_path, table=TABLE):
+    (tmp_path / "table.md").write_text(table)
+    (tmp_path / "values.csv").write_text(VALUES)
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# title\n\n{results.BEGIN}\nstale table\n{results.END}\n\nrest\n")
+    return readme
+
+
+def test_table_replaces_the_marked_part(tmp_path):
+    readme = setup(tmp_path)
+    assert results.main([str(tmp_path), "--run", "signoff run X", "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    assert "stale table" not in text and text.endswith("rest\n")
+    assert "| conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met | schematic |" in text
+    assert "From `signoff run X`." in text
+
+
+def test_empty_table_fails(tmp_path):
+    readme = setup(tmp_path, table="| Row | Limit |\n|---|---|\n")
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme)]) == 1
+    assert "stale table" in readme.read_text()
+
+
+def test_missing_markers_fail(tmp_path):
+    readme = setup(tmp_path)
+    readme.write_text("# title\n")
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme)]) == 1
