@@ -87,6 +87,46 @@ Clock generator current
    the slow RC edge. The drivers are now 2.5/6 µm with 0.8/2 µm pre-drivers, and
    the feedback inverters are 2 µm long.
 
+Integrators and modulator
+-------------------------
+
+Junction areas a million times too large
+   The OTA's ``as`` and ``ad`` were first written with a ``u`` suffix, which
+   the model reads as square metres, so every junction was 6 mm². The gain fell
+   below 0 dB at 1 kHz. Areas are now written in µm² (``p``).
+
+Fold sinks out of saturation
+   Halving the bias branches left the folding sinks at 0.23 V of drain voltage
+   against 0.21 V of saturation voltage, and the gain fell from 86 to 73 dB. The
+   sinks are now 11/2 µm, with a 1/16 NMOS and a 1/14 PMOS cascode-bias diode.
+
+Slew-limited settling
+   Output branches of 1.5 µA left 244 ppm of the largest transfer step at tt
+   and 470 ppm at fast_hot after 460 ns. Branches of 2.5 µA and a 6 µA tail per
+   copy give 151 and 255 ppm.
+
+Common-mode margin read too high
+   Voltage injection alone gave 130 to 155 degrees for the common-mode loop,
+   because the amplifier's gate capacitance is comparable with the CMFB
+   capacitors. The stability bench uses Tian's method, checked first on a
+   test loop against an exact break.
+
+A stray bench resistor on the CMFB node
+   A 1 TΩ DC path on the CMFB node lost to switch-junction leakage and pulled
+   the outputs to a rail in the operating point. The bench uses 1 GΩ there and
+   keeps 1 TΩ on the summing nodes, which carry no junction.
+
+First decision on a tie
+   After reset the second integrator holds exactly zero, and the first
+   decision was undecided, which read 0.368 for 0.360. A 6 fF capacitor from
+   RSTH onto S2N now sets u2[0] to about -0.018 as RST falls, so d[0] = 0 as
+   the loop equations take it.
+
+Timestep too small at REFP
+   The modulator bench stopped at the first transfer phase with REFP fed
+   through 50 Ω alone. 2 pF of pad capacitance on REFP and REFN cured it in
+   that bench. The conversion bench at tt ran without it.
+
 Whole chain
 -----------
 
