@@ -153,27 +153,36 @@ Conversion attempt 1: the core does not recover from the sampling kicks
      plates of the input capacitors pull it by 50 to 100 mV every cycle, so the
      top plates add a common-mode kick of the same size to both outputs.
 
-   A scratch deck with the real core, the input capacitors and their MOS
-   switches, and bench sources holding VCM and the summing nodes, reproduces
-   the fault in one minute of CPU. The mean of VOUT at 20 phase ends against
+   benches/sampling_kick.sp holds the real core under the input capacitors and
+   their MOS switches, with bench sources holding VCM and the summing nodes,
+   beside an identical core at rest. It reproduces the fault in two minutes of
+   CPU (+28.1 mV at tt). The variants below were run in the same way on scratch
+   copies of the design, and give the mean of VOUT at 20 phase ends against
    52.29 mV at rest:
 
-   ========================================================  ===========
-   Variant                                                   VOUT (mV)
-   ========================================================  ===========
-   cross-coupled, summing nodes 50 mV below VCM (as built)   79.65
-   cross-coupled, summing nodes at VCM                       46.38
-   cross-coupled behind 20 kΩ                                45.86
-   own-input sampling, bottom plates shorted in P2           48.57
-   the same, summing nodes at VCM                            48.85
-   20 pF across OUTP and OUTN (oscillates at rest)           54.32
-   cross-coupled, follower sinks four times stronger         14.27
-   ========================================================  ===========
+   ========================================================================  ===========
+   Variant                                                                   VOUT (mV)
+   ========================================================================  ===========
+   cross-coupled, summing nodes 50 mV below VCM (as built)                   79.65
+   cross-coupled, summing nodes at VCM                                       46.38
+   cross-coupled behind 20 kΩ                                                45.86
+   own-input sampling, bottom plates shorted in P2                           48.57
+   20 pF across OUTP and OUTN (oscillates at rest)                           54.32
+   followers at four times the current, same density as the replicas         52.82
+   the same, summing nodes at VCM                                            52.60
+   followers at six times the current, summing nodes at VCM                  52.44
+   four times, bottom plates shorted in P2, summing nodes at VCM             52.2725
+   six times, bottom plates shorted in P2, summing nodes at VCM              52.2822
+   ========================================================================  ===========
 
-   Only the stronger sinks bring the phase-end value to within 0.2 mV of its
-   own value at rest (14.47 mV), but they also move the offset of A1 and A2
-   from the replica loads, so the replicas must be scaled with the sink. The
-   next attempt therefore gives A1 and A2 a follower that sinks the sampling
-   charge as fast as it sources it, with the replicas at the same current
-   density, and a VCM buffer that holds the top plates. The design is not
-   changed in this round, and the conversion rows stay on the pending list.
+   Raising the sink alone moves the offset of A1 and A2, because the follower
+   then runs at another current density than its replica load. With the
+   follower drawn four times wider as well, VOUT at rest is unchanged. The last
+   two rows are within 15 µV and 5 µV of rest, inside the 18 µV band. The next
+   attempt therefore takes three changes together: followers and sinks in A1
+   and A2 at four to six times the current (about 12 µA more supply), each
+   input capacitor sampling its own input with the bottom plates shorted in P2
+   (which halves the differential charge, so Cin doubles to keep x =
+   8 VOUT/VREF), and a VCM that holds the top plates at the summing nodes'
+   common mode. The committed design is not changed in this round, and the
+   conversion rows stay on the pending list.

@@ -109,9 +109,10 @@ A bench at one corner, while designing: `make linearity CORNER=slow_cold` (also
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 
-Two block decks are kept beside the sign-off benches and are not in its configuration:
-benches/clocking.sp (clock_gen and comparator at bench levels) and benches/modulator.sp
-(sd_modulator fed from bench sources). Each runs through `signoff sim` once it is added
+Three block decks are kept beside the sign-off benches and are not in its configuration:
+benches/clocking.sp (clock_gen and comparator at bench levels), benches/modulator.sp
+(sd_modulator fed from bench sources) and benches/sampling_kick.sp (the core's recovery
+from the input sampling, against an identical core at rest). Each runs through `signoff sim` once it is added
 as a `[[bench]]` to a copy of the configuration.
 
 The characterisation deck (`signoff sim signoff/pautherm.toml characterise_npn --corner tt`) gives, for one npn13G2 unit at 2 µA on typical models, VAF
