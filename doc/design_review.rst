@@ -79,7 +79,11 @@ the last column names the bench or test that covers it.
      - At power-up M1 lifts C1 to VDD before A1 drives B1, so Q1 sees up to
        3.6 V.
      - moderate
-     - The start-up leg holds the bases until the bias flows.
+     - Not built as planned, because ptat_bias has no port to the bases.
+       The start-up leg pulls VBP and VBPC together, so the mirror and the
+       A1/A2 loops start at once. Runs of the core alone on a 10 µs ramp
+       gave a peak VCE of 1.21, 1.17 and 1.26 V at tt, slow_cold and
+       fast_hot, so the failing case did not occur there.
      - conversion prints ``vce_peak_v`` over the power-up (recorded)
    * - R10
      - Separate start-up, conversion and model runs need about 20
