@@ -59,14 +59,18 @@ let vce_peak_v = vce_q4 + (vce_peak_v - vce_q4 + abs(vce_peak_v - vce_q4))/2
 echo "vce_peak_v = $&vce_peak_v"
 
 * INTEGRATOR OUTPUTS AGAINST THEIR COMMON MODE, DURING THE CONVERSION
-meas tran int1p_high max v(xdut.xmod.o1p,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int1p_low min v(xdut.xmod.o1p,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int1n_high max v(xdut.xmod.o1n,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int1n_low min v(xdut.xmod.o1n,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int2p_high max v(xdut.xmod.o2p,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int2p_low min v(xdut.xmod.o2p,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int2n_high max v(xdut.xmod.o2n,xdut.xmod.vcm) from=20.5u to=150u
-meas tran int2n_low min v(xdut.xmod.o2n,xdut.xmod.vcm) from=20.5u to=150u
+let int1p = v(xdut.xmod.o1p) - v(xdut.xmod.vcm)
+let int1n = v(xdut.xmod.o1n) - v(xdut.xmod.vcm)
+let int2p = v(xdut.xmod.o2p) - v(xdut.xmod.vcm)
+let int2n = v(xdut.xmod.o2n) - v(xdut.xmod.vcm)
+meas tran int1p_high max int1p from=20.5u to=150u
+meas tran int1p_low min int1p from=20.5u to=150u
+meas tran int1n_high max int1n from=20.5u to=150u
+meas tran int1n_low min int1n from=20.5u to=150u
+meas tran int2p_high max int2p from=20.5u to=150u
+meas tran int2p_low min int2p from=20.5u to=150u
+meas tran int2n_high max int2n from=20.5u to=150u
+meas tran int2n_low min int2n from=20.5u to=150u
 echo "int1_swing_high_v = $&int1p_high"
 echo "int1_swing_high_v = $&int1n_high"
 echo "int1_swing_low_v = $&int1p_low"
