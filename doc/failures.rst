@@ -184,5 +184,17 @@ Conversion attempt 1: the core does not recover from the sampling kicks
    input capacitor sampling its own input with the bottom plates shorted in P2
    (which halves the differential charge, so Cin doubles to keep x =
    8 VOUT/VREF), and a VCM that holds the top plates at the summing nodes'
-   common mode. The committed design is not changed in this round, and the
+   common mode.
+
+Conversion attempt 2, on a scratch copy of the design
+   The first two of those changes, with VCM decoupling raised from 3.5 to
+   14 pF in place of a buffer, were run through the whole chain at tt (the
+   same conversion deck, 39.4 minutes of CPU, supply current 94.3 µA). In
+   stretches of 20 to 40 µs, VOUT now settles to 52.287 mV at the end of both
+   phases, within 1 µV of the core at rest. In other stretches of 10 to 20 µs
+   it still swings from -377 to +276 mV within a cycle and ends P1 near
+   96.8 mV, and the run read x = 0.5005 for 0.349 (+131 C). The cause of those
+   stretches was not found in this round. The summing nodes' common mode
+   against VCM and the first integrator's output range during them are the
+   next things to look at. The committed design is not changed, and the
    conversion rows stay on the pending list.
