@@ -193,8 +193,13 @@ Conversion attempt 2, on a scratch copy of the design
    stretches of 20 to 40 µs, VOUT now settles to 52.287 mV at the end of both
    phases, within 1 µV of the core at rest. In other stretches of 10 to 20 µs
    it still swings from -377 to +276 mV within a cycle and ends P1 near
-   96.8 mV, and the run read x = 0.5005 for 0.349 (+131 C). The cause of those
-   stretches was not found in this round. The summing nodes' common mode
-   against VCM and the first integrator's output range during them are the
-   next things to look at. The committed design is not changed, and the
-   conversion rows stay on the pending list.
+   96.8 mV, and the run read x = 0.5005 for 0.349 (+131 C). Read from the
+   same run, the disturbed cycles are exactly those with d = 1. The reference
+   capacitors share their top plate with the input capacitors, and with d = 1
+   their bottom plates step by 1.2 V at P1D, the edge at which the input
+   capacitors meet the core. The step goes through the shared top plate and
+   its switch to a VCM that is held only by a capacitor. This path is
+   inferred from the timing and was not simulated on its own. The next attempt
+   gives the reference capacitors their own top-plate switches and drives VCM
+   from a buffer. The committed design is not changed, and the conversion rows
+   stay on the pending list.
