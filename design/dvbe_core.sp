@@ -4,10 +4,10 @@
 * Q1 BRANCH: M1, M3, Q1, R3 AND THE A1 REPLICA JUNCTIONS
 .subckt dvbe_q1 VDD VSS VBP VBPC C1 T B1 RA RB
 xm1 s1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; L=8u: matching and rout
-xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: holds the 1:1:1 ratio against C1 moving with temperature
+xm3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same unit as M1, the whole current goes through R3
 xm3c T VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq1 C1 B1 VSS VSS npn13G2
+xq1 C1 B1 VSS VSS npn13G2   ; one unit against eight in Q2: density ratio 8
 * Seven idle units give C1 the same collector-substrate leakage as the eight Q2 units.
 xqdummy_1 C1 VSS VSS VSS npn13G2
 xqdummy_2 C1 VSS VSS VSS npn13G2
@@ -16,7 +16,7 @@ xqdummy_4 C1 VSS VSS VSS npn13G2
 xqdummy_5 C1 VSS VSS VSS npn13G2
 xqdummy_6 C1 VSS VSS VSS npn13G2
 xqdummy_7 C1 VSS VSS VSS npn13G2
-xr3_1 T r3_1 VSS rppd w=1u l=52.3u b=0
+xr3_1 T r3_1 VSS rppd w=1u l=52.3u b=0   ; 19 units of 13.5 kohm, the R1 unit: r = 9.5 from the 1.3 V VCE limit
 xr3_2 r3_1 r3_2 VSS rppd w=1u l=52.3u b=0
 xr3_3 r3_2 r3_3 VSS rppd w=1u l=52.3u b=0
 xr3_4 r3_3 r3_4 VSS rppd w=1u l=52.3u b=0
@@ -37,7 +37,8 @@ xr3_18 r3_17 r3_18 VSS rppd w=1u l=52.3u b=0
 xr3_19 r3_18 B1 VSS rppd w=1u l=52.3u b=0
 * The replica junctions drop to zero current during power-up and at each sampling kick,
 * where the self-heating npn13G2 model stalls the simulator. Their thermal terminal is
-* tied to VSS: at 0.25 uA they would warm by well under 1 mK.
+* tied to VSS. A1's replicas at 2 uA would warm by about 17 mK, a PTAT shift of about
+* 30 uV in A1's offset that the fixed map takes up; A2's at 0.25 uA by under 1 mK.
 xqra RA RA VSS VSS VSS npn13G2_5t
 xqrb RB RB VSS VSS VSS npn13G2_5t
 xcc1 C1 VSS cap_cmim w=36.5u l=36.5u   ; dominant pole of the A1 loop
@@ -48,9 +49,9 @@ cwt T VSS 10f   ; est. wire load
 
 * Q2 BRANCH: M2, Q2 AND THE A2 REPLICA JUNCTIONS
 .subckt dvbe_q2 VDD VSS VBP VBPC C2 B2 RA RB
-xm2 s2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2 s2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same unit as M1
 xm2c C2 VBPC s2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq2_1 C2 B2 VSS VSS npn13G2
+xq2_1 C2 B2 VSS VSS npn13G2   ; eight separate units, each its own mismatch draw
 xq2_2 C2 B2 VSS VSS npn13G2
 xq2_3 C2 B2 VSS VSS npn13G2
 xq2_4 C2 B2 VSS VSS npn13G2

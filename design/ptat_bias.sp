@@ -3,8 +3,8 @@
 .subckt ptat_bias VDD VSS VBP VBPC ICORR IB1 IB2
 
 * DELTA-VBE CELL
-xq3 x3 x3 VSS VSS npn13G2
-xq4_1 x4 x3 e4 VSS npn13G2
+xq3 x3 x3 VSS VSS npn13G2   ; one unit
+xq4_1 x4 x3 e4 VSS npn13G2   ; eight units: NF VT ln 8 = 55 mV at 27 C, 2 uA through R1
 xq4_2 x4 x3 e4 VSS npn13G2
 xq4_3 x4 x3 e4 VSS npn13G2
 xq4_4 x4 x3 e4 VSS npn13G2
@@ -17,12 +17,12 @@ xr1_2 r1m VSS VSS rppd w=1u l=52.3u b=0
 
 * NPN CASCODES
 * xmn3 is diode-connected, so x4 tracks x3 and both cell transistors run near VCB = 0.
-xmn3 g34 g34 x3 VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmn3 g34 g34 x3 VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; wide: small VGS, keeps Q3 and Q4 near VCB = 0
 xmn4 VBP g34 x4 VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PMOS MIRROR, LOW-VOLTAGE CASCODE DIODE ON THE Q4 SIDE
-xmp4 s4 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp4c VBP VBPC s4 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp4 s4 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; mirror unit, the same as M1 to M3: L=8u for matching
+xmp4c VBP VBPC s4 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: supply rejection of the cell
 xmp3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmp3c g34 VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -34,9 +34,9 @@ xmn6 VBPC vbn VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xmpc VBPC VBPC VDD VDD sg13_hv_pmos w=1u l=32u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 1/16 of the mirror's W/L at 1/4 of its current: VSG about 0.5 V higher
 
 * BIAS OUTPUTS
-xmpi1 si1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi1 si1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit: 2 uA for integrator 1
 xmpi1c IB1 VBPC si1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpi2 si2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi2 si2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit: 2 uA for integrator 2
 xmpi2c IB2 VBPC si2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ICORR, CTAT HALF OF THE REFERENCE: VBE OF QX OVER R2
@@ -45,8 +45,8 @@ xmpi2c IB2 VBPC si2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmpx sx VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; quarter unit
 xmpxc yx VBPC sx VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnxc yx g34 xc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqx xc nx VSS VSS npn13G2
-xr2_1 nx r2_1 VSS rppd w=1u l=52.3u b=0
+xqx xc nx VSS VSS npn13G2   ; VBE over R2 gives the CTAT half of the reference
+xr2_1 nx r2_1 VSS rppd w=1u l=52.3u b=0   ; same rppd unit as R1 and R3, so the reference tracks them
 xr2_2 r2_1 r2_2 VSS rppd w=1u l=52.3u b=0
 xr2_3 r2_2 r2_3 VSS rppd w=1u l=52.3u b=0
 xr2_4 r2_3 r2_4 VSS rppd w=1u l=52.3u b=0
@@ -95,12 +95,12 @@ xmpm2c nc VBPC sm2 VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * reference current and ICORR = Ia*Ib*Ac/(Ic*Ab), a PTAT square over a flat current.
 xmpa sa VBP VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; two units
 xmpac na VBPC sa VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xqa na na VSS VSS npn13G2
+xqa na na VSS VSS npn13G2   ; translinear loop: ICORR = Ia Ib Ac / (Ic Ab)
 xqc_1 nc na ne VSS npn13G2
 xqc_2 nc na ne VSS npn13G2
 xqc_3 nc na ne VSS npn13G2
 xqc_4 nc na ne VSS npn13G2
-xmne ne nc VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xmne ne nc VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; servoes the shared emitter so Qc carries the reference
 xmpb sb VBP VDD VDD sg13_hv_pmos w=1u l=7.52u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about a quarter unit, L trims the ICORR level
 xmpbc nb VBPC sb VDD sg13_hv_pmos w=1u l=1.88u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqb_1 nb nb ne VSS npn13G2
@@ -131,8 +131,8 @@ xmpoc ICORR VBPC so VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * START-UP
 * The weak pull-up keeps su high until the cell current turns xmsoff on. Both mirror gates
 * are pulled, because a cascode gate left at VDD blocks every branch and the cell never starts.
-xmspu su VSS VDD VDD sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsoff su vbn VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmspu su VSS VDD VDD sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; L=100u: weak enough for xmsoff in the fast process at -40 C
+xmsoff su vbn VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; turns the leg off once the cell current flows
 xmsu VBP su VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmsuc VBPC su VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

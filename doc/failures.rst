@@ -49,8 +49,9 @@ Replica junctions stalled the whole-chain transient
    The replica junctions run at zero current during power-up and when a kick
    steers the pair, and the self-heating npn13G2 model stalls there. A 0.5 µA
    bleed into each replica only moved the failure to 7 µs. The replicas are now
-   npn13G2_5t with the thermal terminal tied to VSS, which removes a warming of
-   well under 1 mK at their 0.25 µA.
+   npn13G2_5t with the thermal terminal tied to VSS. That removes a warming of
+   about 17 mK in A1's replicas at 2 µA, a PTAT shift of about 30 µV in A1's
+   offset that the fixed map takes up, and under 1 mK in A2's at 0.25 µA.
 
 Clocking and comparator
 -----------------------
