@@ -21,20 +21,35 @@ def setup(tmp_path, table=TABLE):
 
 def test_table_replaces_the_marked_part(tmp_path):
     readme = setup(tmp_path)
-    assert results.main([str(tmp_path), "--run", "signoff run X", "--readme", str(readme)]) == 0
+    assert results.main([str(tmp_path), "--run", "signoff run X", "--readme", str(readme), "--limits", ""]) == 0
     text = readme.read_text()
     assert "stale table" not in text and text.endswith("rest\n")
     assert "| conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met | schematic |" in text
     assert "From `signoff run X`." in text
 
 
+def test_descriptions_are_mapped_to_row_names(tmp_path):
+    readme = setup(tmp_path, table=TABLE.replace("| conversion |", "| Error of one conversion |"))
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "conversion"\nabout = "Error of one conversion"\n')
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme), "--limits", str(limits)]) == 0
+    assert "| Error of one conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met | schematic |" in readme.read_text()
+
+
+def test_garbled_limits_fail(tmp_path):
+    readme = setup(tmp_path)
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]\nname = ")
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme), "--limits", str(limits)]) == 1
+
+
 def test_empty_table_fails(tmp_path):
     readme = setup(tmp_path, table="| Row | Limit |\n|---|---|\n")
-    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme)]) == 1
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme), "--limits", ""]) == 1
     assert "stale table" in readme.read_text()
 
 
 def test_missing_markers_fail(tmp_path):
     readme = setup(tmp_path)
     readme.write_text("# title\n")
-    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme)]) == 1
+    assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme), "--limits", ""]) == 1
