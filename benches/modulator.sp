@@ -25,7 +25,10 @@ rib1 vbias ib1 100meg
 ib2 vbias ib2 2u
 rib2 vbias ib2 100meg
 
-* INPUT, THE CORE'S OUTPUT
+* INPUT
+* The 10 kohm sources recover from each sampling kick in tens of nanoseconds, far
+* faster than the core's outputs, so this deck judges the loop alone. The conversion
+* bench judges the modulator on the real core.
 vinps inps 0 {vinp}
 rinp inps inp 10k
 vinns inns 0 {vinn}

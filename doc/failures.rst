@@ -131,6 +131,13 @@ Timestep too small at REFP
 Whole chain
 -----------
 
+The modulator bench hid the interface fault
+   benches/modulator.sp read x within 1.2e-4 at every corner, but it fed the
+   modulator from 10 kΩ sources, which recover from a sampling kick in tens of
+   nanoseconds. The core recovers in hundreds, so the fault first showed in
+   the whole chain. The deck now says that it judges the loop alone, and the
+   core's recovery has its own deck, benches/sampling_kick.sp.
+
 Operating point at zero supply
    The conversion deck's first run stopped in the operating point, which
    ngspice solves at VDD = 0 before the ramp. The transient now starts with
