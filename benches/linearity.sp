@@ -5,24 +5,26 @@ vsupply vsource 0 {vdd}
 rsupply vsource vdd 10
 
 * CORE UNDER TEST
-xbias vdd 0 vbp vbpc icorr ib1 ib2 ptat_bias
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SAMPLING CAPACITORS OF THE MODULATOR INPUT
 vcm cm 0 0.9
-xsamplep outp cm cap_cmim w=36.5u l=36.5u
-xsamplen outn cm cap_cmim w=36.5u l=36.5u
+xsamplep outp cm cap_cmim w=12.87u l=12.87u m=16
+xsamplen outn cm cap_cmim w=12.87u l=12.87u m=16
 
 * SAME CORE WITH R3 SHORTED
 * The 0 V source ties the top of R3 (node t) to B1 inside the second core.
-xbias_short vdd 0 vbp_short vbpc_short icorr_short ib1_short ib2_short ptat_bias
+xbias_short vdd 0 vbp_short vbpc_short icorr_short ib1_short ib2_short ib3_short ptat_bias
 xshort vdd 0 vbp_short vbpc_short icorr_short outp_short outn_short dvbe_core
 xload1_short ib1_short ib1_short 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2_short ib2_short ib2_short 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsamplep_short outp_short cm cap_cmim w=36.5u l=36.5u
-xsamplen_short outn_short cm cap_cmim w=36.5u l=36.5u
+xload3_short ib3_short ib3_short 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsamplep_short outp_short cm cap_cmim w=12.87u l=12.87u m=16
+xsamplen_short outn_short cm cap_cmim w=12.87u l=12.87u m=16
 vr3short xshort.t outp_short 0
 
 .control

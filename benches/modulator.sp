@@ -24,6 +24,8 @@ ib1 vbias ib1 2u
 rib1 vbias ib1 100meg
 ib2 vbias ib2 2u
 rib2 vbias ib2 100meg
+ib3 vbias ib3 2u
+rib3 vbias ib3 100meg
 
 * INPUT
 * The 10 kohm sources recover from each sampling kick in tens of nanoseconds, far
@@ -40,7 +42,7 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 2u {vddd} {release} {vddd} {release+2n} 0)
 rrst rsts rst 50
 
-xmod vdd vddd 0 inp inn refp refn clk rst bs ib1 ib2 sd_modulator
+xmod vdd vddd 0 inp inn refp refn clk rst bs ib1 ib2 ib3 sd_modulator
 * decimator input and wire
 cbs bs 0 30f
 

@@ -1,74 +1,93 @@
 recovery of the core outputs from the modulator's input sampling
+.include ../design/sd_modulator.sp
 
 * SUPPLY
 * Supply and plate levels ramp together, since the operating point of the self-heating
 * npn13G2 at zero supply fails.
 vsupply vsource 0 pwl(0 0 10u {vdd})
 rsupply vsource vdd 2
+vrefp refp_source 0 pwl(0 0 10u 1.2)
+rrefp refp_source refp 50
+vrefn refn_source 0 0
+rrefn refn_source refn 50
 
-* CORE UNDER THE SAMPLING NETWORK
-xbias vdd 0 vbp vbpc icorr ib1 ib2 ptat_bias
+* CORE UNDER THE FIRST INTEGRATOR
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
-xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvcm vdd 0 vcm ib3 vcm_buffer
+xint1 vdd 0 outp outn refp refn vcm ib1 o1p o1n p1 p1b p1d p2 p2b p2d dacp dacn rsth rsthb sd_first_integrator
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cwp outp 0 30f   ; est. wire load, core to modulator
+cwn outn 0 30f   ; est. wire load, core to modulator
+* second integrator's input capacitors, connected in P1
+cload1p o1p 0 0.5p
+cload1n o1n 0 0.5p
 
 * IDENTICAL CORE AT REST
-xbias_rest vdd 0 vbp_rest vbpc_rest icorr_rest ib1_rest ib2_rest ptat_bias
+xbias_rest vdd 0 vbp_rest vbpc_rest icorr_rest ib1_rest ib2_rest ib3_rest ptat_bias
 xcore_rest vdd 0 vbp_rest vbpc_rest icorr_rest outp_rest outn_rest dvbe_core
 xload1_rest ib1_rest ib1_rest 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2_rest ib2_rest ib2_rest 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrestp outp_rest cm_rest cap_cmim w=12.87u l=12.87u m=8
-xrestn outn_rest cm_rest cap_cmim w=12.87u l=12.87u m=8
-vcm_rest cm_rest 0 pwl(0 0 10u 1.4)
+xload3_rest ib3_rest ib3_rest 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrestp outp_rest cm_rest cap_cmim w=12.87u l=12.87u m=16
+xrestn outn_rest cm_rest cap_cmim w=12.87u l=12.87u m=16
+vcm_rest cm_rest 0 pwl(0 0 10u {vdd/2})
 
 * PHASES
-* P1 while the clock is high, gaps of 15 ns, bottom plates 3 ns later
-vp1 p1 0 pulse(0 {vdd} 15n 1n 1n 468n 1u)
-vp1d p1d 0 pulse(0 {vdd} 15n 1n 1n 471n 1u)
-vp2 p2 0 pulse(0 {vdd} 515n 1n 1n 468n 1u)
-vp2d p2d 0 pulse(0 {vdd} 515n 1n 1n 471n 1u)
+* As clock_gen gives them at 1 MHz: P1 while CLK is high, P1D 3 ns behind P1,
+* P2 14 ns after P1D falls.
+.param edge=2n
+vp1 p1 0 pulse(0 {vdd} 15n {edge} {edge} 466n 1u)
+vp1b p1b 0 pulse({vdd} 0 15n {edge} {edge} 466n 1u)
+vp1d p1d 0 pulse(0 {vdd} 18n {edge} {edge} 466n 1u)
+vp2 p2 0 pulse(0 {vdd} 500n {edge} {edge} 466n 1u)
+vp2b p2b 0 pulse({vdd} 0 500n {edge} {edge} 466n 1u)
+vp2d p2d 0 pulse(0 {vdd} 503n {edge} {edge} 466n 1u)
 
-* TOP-PLATE LEVELS
-* The settled first integrator holds its summing nodes; vsum below VCM shows the
-* common-mode kick that a sagging VCM adds.
-.param vcm_level=1.4 vsum_level=1.35
-vcm vcm 0 pwl(0 0 10u {vcm_level})
-vsum sum 0 pwl(0 0 10u {vsum_level})
+* DECISIONS
+* d = 1, 0, 0 repeated, x = 1/3, near the core's 0.35 at 27 C, so the integrator
+* stays in range and both reference steps occur.
+vdacp dacp 0 pulse(0 {vdd} 503n {edge} {edge} 466n 3u)
+vdacn1 dacn1 0 pulse(0 {vdd} 1.503u {edge} {edge} 466n 3u)
+vdacn2 dacn dacn1 pulse(0 {vdd} 2.503u {edge} {edge} 466n 3u)
 
-* CROSS-COUPLED INPUT SAMPLING, AS IN SD_MODULATOR
-xs1 ap p1d outp 0 sg13_hv_nmos w=4u l=0.45u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xs2 ap p2d outn 0 sg13_hv_nmos w=4u l=0.45u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xs3 an p1d outn 0 sg13_hv_nmos w=4u l=0.45u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xs4 an p2d outp 0 sg13_hv_nmos w=4u l=0.45u as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xcp ap bp cap_cmim w=12.87u l=12.87u m=8
-xcn an bn cap_cmim w=12.87u l=12.87u m=8
-xt1 bp p1 vcm 0 sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xt2 bp p2 sum 0 sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xt3 bn p1 vcm 0 sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-xt4 bn p2 sum 0 sg13_hv_nmos w=2u l=0.45u as=1.2p ad=1.2p ps=5.2u pd=5.2u
-cwap ap 0 20f   ; est. wire load
-cwan an 0 20f   ; est. wire load
+* RESET
+* released after the ramp, at a CLK rising edge
+vrst rsth 0 pwl(0 0 1u {vdd} 12.005u {vdd} 12.007u 0)
+vrstb rsthb 0 pwl(0 0 12.005u 0 12.007u {vdd})
 
 .control
-tran 2n 40u 0 10n uic
+save outp outn outp_rest outn_rest o1p o1n vcm
+tran 2n 42u 0 10n uic
 let vout = v(outp,outn)
 let vrest = v(outp_rest,outn_rest)
+let verror = vout - vrest
 
-* MEAN OF 20 PHASE ENDS, AGAINST THE CORE AT REST
+* P1 ENDS, AS P1D OPENS, AGAINST THE CORE AT REST
+* 21 cycles, seven of the three-cycle pattern
 let total = 0
+let worst = 0
 let k = 0
-while k < 20
-  let stamp = 30u + k*0.5u + 0.495u
-  meas tran sample find vout at=$&stamp
+while k < 21
+  let stamp = 21u + k*1u + 0.486u
+  meas tran sample find verror at=$&stamp
   let total = total + sample
+  let worst = abs(sample) + (worst - abs(sample) + abs(worst - abs(sample)))/2
   let k = k + 1
 end
-meas tran rest find vrest at=39.9u
-let phase_end_mv = total/20*1e3
+meas tran rest find vrest at=41.486u
+meas tran vcm_mean avg v(vcm) from=21u to=42u
+meas tran int1_high max v(o1p) from=13u to=42u
+meas tran int1_low min v(o1p) from=13u to=42u
+let error_uv = total/21*1e6
+let worst_uv = worst*1e6
 let rest_mv = rest*1e3
-let error_uv = (phase_end_mv - rest_mv)*1e3
-echo "phase_end_vout_mv = $&phase_end_mv"
 echo "rest_vout_mv = $&rest_mv"
 echo "phase_end_error_uv = $&error_uv"
+echo "phase_end_worst_uv = $&worst_uv"
+echo "vcm_v = $&vcm_mean"
+echo "int1_high_v = $&int1_high"
+echo "int1_low_v = $&int1_low"
+rusage all
 .endc
 .end

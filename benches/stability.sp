@@ -7,35 +7,37 @@ rsupply vsource vdd 10
 
 * BIAS AND A COMPLETE CORE
 * The complete core is loaded as in use and gives the sink bias (xcore.vbn) to the opened loops.
-xbias vdd 0 vbp vbpc icorr ib1 ib2 ptat_bias
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcm cm 0 0.9
-xsamplep outp cm cap_cmim w=36.5u l=36.5u
-xsamplen outn cm cap_cmim w=36.5u l=36.5u
+xsamplep outp cm cap_cmim w=12.87u l=12.87u m=16
+xsamplen outn cm cap_cmim w=12.87u l=12.87u m=16
 
 * SECOND BIAS FOR THE OPENED LOOPS
-xbias_loop vdd 0 vbp_loop vbpc_loop icorr_loop ib1_loop ib2_loop ptat_bias
+xbias_loop vdd 0 vbp_loop vbpc_loop icorr_loop ib1_loop ib2_loop ib3_loop ptat_bias
 xload1_loop ib1_loop ib1_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2_loop ib2_loop ib2_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload3_loop ib3_loop ib3_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * A1 LOOP, OPENED AT B1
 * The same branch and driver cells as in dvbe_core, with the probe between the follower and B1.
 xq1side vdd 0 vbp_loop vbpc_loop c1 t b1 ra1 rb1 dvbe_q1
-xdriver1 vdd 0 c1 t b1_drive ra1 rb1 vbp_loop xcore.vbn base_driver sink_units=2
+xdriver1 vdd 0 c1 t b1_drive ra1 rb1 vbp_loop xcore.vbn base_driver sink_units=5 follower_units=4
 vprobe1 b1_drive b1 dc 0 ac {1-injection}
 iprobe1 0 b1 dc 0 ac {injection}
 cwire1 b1 0 20f   ; est. wire load
-xsample1 b1 cm cap_cmim w=36.5u l=36.5u
+xsample1 b1 cm cap_cmim w=12.87u l=12.87u m=16
 
 * A2 LOOP, OPENED AT B2
 xq2side vdd 0 vbp_loop vbpc_loop icorr_loop b2 ra2 rb2 dvbe_q2
-xdriver2 vdd 0 icorr_loop b2 b2_drive ra2 rb2 vbp_loop xcore.vbn base_driver sink_units=1
+xdriver2 vdd 0 icorr_loop b2 b2_drive ra2 rb2 vbp_loop xcore.vbn base_driver sink_units=4 follower_units=4
 vprobe2 b2_drive b2 dc 0 ac {1-injection}
 iprobe2 0 b2 dc 0 ac {injection}
 cwire2 b2 0 20f   ; est. wire load
-xsample2 b2 cm cap_cmim w=36.5u l=36.5u
+xsample2 b2 cm cap_cmim w=12.87u l=12.87u m=16
 
 .param injection=0
 
@@ -81,8 +83,8 @@ it1n 0 s1n dc 0 ac 0
 it1c 0 c1n dc 0 ac 0
 
 * input, reference and integrating capacitors, P2 connections
-xcin1p l1p s1x cap_cmim w={unit} l={unit} m=8
-xcin1n l1n s1y cap_cmim w={unit} l={unit} m=8
+xcin1p l1p s1x cap_cmim w={unit} l={unit} m=16
+xcin1n l1n s1y cap_cmim w={unit} l={unit} m=16
 xcref1p r1p s1x cap_cmim w={unit} l={unit}
 xcref1n r1n s1y cap_cmim w={unit} l={unit}
 xcint1p o1p s1p cap_cmim w={unit} l={unit} m=4
@@ -90,8 +92,9 @@ xcint1n o1n s1n cap_cmim w={unit} l={unit} m=4
 * switch resistance and source impedance
 rsw1p s1x s1p 3k
 rsw1n s1y s1n 3k
-rl1p l1p vin 3k
-rl1n l1n vin 3k
+* in P2 the input plates are shorted to each other and float
+rl1 l1p l1n 3k
+rdcl1 l1p vin 1e12
 rr1p r1p ref1p 3k
 rr1n r1n ref1n 3k
 vinsrc vin 0 0.8

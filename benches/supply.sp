@@ -5,10 +5,11 @@ vsupply vsource 0 {vdd}
 rsupply vsource vdd 10
 
 * CORE UNDER TEST
-xbias vdd 0 vbp vbpc icorr ib1 ib2 ptat_bias
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SAMPLING CAPACITORS OF THE MODULATOR INPUT
 vcm cm 0 0.9

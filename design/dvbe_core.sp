@@ -89,11 +89,11 @@ xmbn vbn vbn VSS VSS sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68
 
 * Q1 AND A1
 xq1side VDD VSS VBP VBPC c1 t OUTP ra1 rb1 dvbe_q1
-xa1 VDD VSS c1 t OUTP ra1 rb1 VBP vbn base_driver sink_units=2   ; extra unit returns the R3 current
+xa1 VDD VSS c1 t OUTP ra1 rb1 VBP vbn base_driver sink_units=5 follower_units=4   ; 8 uA for the sampling kick, one more unit returns the R3 current
 
 * Q2 AND A2
 xq2side VDD VSS VBP VBPC ICORR OUTN ra2 rb2 dvbe_q2
-xa2 VDD VSS ICORR OUTN OUTN ra2 rb2 VBP vbn base_driver sink_units=1
+xa2 VDD VSS ICORR OUTN OUTN ra2 rb2 VBP vbn base_driver sink_units=4 follower_units=4   ; 8 uA: OUTN takes the upward kick, the sink's direction
 
 cwp OUTP VSS 20f   ; est. wire load
 cwn OUTN VSS 20f   ; est. wire load

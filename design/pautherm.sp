@@ -4,9 +4,9 @@
 .include sd_modulator.sp
 
 .subckt pautherm VDD VDDD VSS REFP REFN CLK RST BS
-xbias VDD VSS vbp vbpc icorr ib1 ib2 ptat_bias
+xbias VDD VSS vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore VDD VSS vbp vbpc icorr outp outn dvbe_core
-xmod VDD VDDD VSS outp outn REFP REFN CLK RST BS ib1 ib2 sd_modulator
+xmod VDD VDDD VSS outp outn REFP REFN CLK RST BS ib1 ib2 ib3 sd_modulator
 
 * est. wire load, core to modulator
 cwire_outp outp VSS 30f

@@ -1,6 +1,6 @@
 * ptat_bias
 
-.subckt ptat_bias VDD VSS VBP VBPC ICORR IB1 IB2
+.subckt ptat_bias VDD VSS VBP VBPC ICORR IB1 IB2 IB3
 
 * DELTA-VBE CELL
 xq3 x3 x3 VSS VSS npn13G2   ; one unit
@@ -38,6 +38,8 @@ xmpi1 si1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpi1c IB1 VBPC si1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpi2 si2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit: 2 uA for integrator 2
 xmpi2c IB2 VBPC si2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpi3 si3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; one unit: 2 uA tail of vcm_buffer
+xmpi3c IB3 VBPC si3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ICORR, CTAT HALF OF THE REFERENCE: VBE OF QX OVER R2
 * R2 is rppd like R1, so ICORR over the core current goes as delta-VBE over a

@@ -1,16 +1,12 @@
 * sd_modulator
-.subckt sd_modulator VDD VDDD VSS INP INN REFP REFN CLK RST BS IB1 IB2
+.subckt sd_modulator VDD VDDD VSS INP INN REFP REFN CLK RST BS IB1 IB2 IB3
 
 * CLOCK AND DECISION
 xclock VDD VDDD VSS CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB LAT RSTH RSTHB clock_gen
 xdecide VDD VSS O2P O2N LAT Q QB comparator
 
 * COMMON-MODE REFERENCE
-* Two equal PMOS diodes, each with its well tied to its own source, carry the
-* same current at the same VSG and so split VDD in half at every corner.
-xvcmtop VCM VCM VDD VDD sg13_hv_pmos w=1u l=10u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/10 for a leg of about 1 uA
-xvcmbot VSS VSS VCM VCM sg13_hv_pmos w=1u l=10u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xvcmcap VCM VSS cap_cmim w=24u l=24u m=4 $ 3.5 pF against the switching charge
+xvcm VDD VSS VCM IB3 vcm_buffer
 
 * DAC GATES
 * Q is stable through P2: the comparator decides as P1 falls and holds its
@@ -19,53 +15,7 @@ xdacp VDD VSS P2D Q DACP sd_and
 xdacn VDD VSS P2D QB DACN sd_and
 
 * FIRST INTEGRATOR
-* Side P samples INP in P1 and INN in P2, side N the reverse, so only the
-* difference reaches the integrator. Cin = 8 Cref and Cint1 = 4 Cref, all
-* from one 0.25 pF unit.
-* capacitors
-xin1p A1P B1P cap_cmim w=12.87u l=12.87u m=8 $ 0.25 pF unit, perimeter included in the ratios
-xin1n A1N B1N cap_cmim w=12.87u l=12.87u m=8
-xref1p R1P B1P cap_cmim w=12.87u l=12.87u
-xref1n R1N B1N cap_cmim w=12.87u l=12.87u
-xint1p O1P S1P cap_cmim w=12.87u l=12.87u m=4
-xint1n O1N S1N cap_cmim w=12.87u l=12.87u m=4
-
-* input plates
-xsi1pa A1P P1D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ a few kohm, small beside the core's source
-xsi1pb A1P P2D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xsi1na A1N P1D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-xsi1nb A1N P2D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-
-* reference plates, REFP on side P only when Q is high
-xsr1pa R1P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ NMOS passes 1.2 V with VDD on the gate
-xsr1pb R1P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xsr1pc R1P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xsr1na R1N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xsr1nb R1N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-xsr1nc R1N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-
-* summing-side plates, opened first
-xsb1p B1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch
-xsb1n B1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch
-
-* amplifier, side P sums into its inverting input
-xota1 VDD VSS S1N S1P O1P O1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
-
-* reset
-xrs1p O1P S1P VDD VSS RSTH RSTHB sd_transmission_gate
-xrs1n O1N S1N VDD VSS RSTH RSTHB sd_transmission_gate
-
-* est. wire load
-cwa1p A1P VSS 30f
-cwa1n A1N VSS 30f
-cwr1p R1P VSS 10f
-cwr1n R1N VSS 10f
-cwb1p B1P VSS 30f
-cwb1n B1N VSS 30f
-cws1p S1P VSS 30f
-cws1n S1N VSS 30f
-cwo1p O1P VSS 40f
-cwo1n O1N VSS 40f
+xint1 VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB sd_first_integrator
 
 * SECOND INTEGRATOR
 * Cin2 = Cint2 = 2 units and Cref2 = 1 unit, for an input gain of 1 and a DAC
@@ -132,6 +82,62 @@ xbs2p BS QBD VDDD VDDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd
 cwbs BS VSS 20f
 .ends sd_modulator
 
+* FIRST INTEGRATOR
+* Each input capacitor samples its own core output in P1, and the two bottom
+* plates are shorted in P2, so each side transfers Cin VOUT/2 and the input
+* common mode cancels. Cin = 16 Cref keeps x = 8 VOUT/VREF. The reference
+* capacitors have their own top-plate switches, so a DAC step never reaches a
+* plate that is connected to the core. Cint1 = 4 Cref, all from one 0.25 pF unit.
+.subckt sd_first_integrator VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB
+* capacitors
+xin1p A1P B1P cap_cmim w=12.87u l=12.87u m=16 $ 0.25 pF unit, perimeter included in the ratios
+xin1n A1N B1N cap_cmim w=12.87u l=12.87u m=16
+xref1p R1P C1P cap_cmim w=12.87u l=12.87u
+xref1n R1N C1N cap_cmim w=12.87u l=12.87u
+xint1p O1P S1P cap_cmim w=12.87u l=12.87u m=4
+xint1n O1N S1N cap_cmim w=12.87u l=12.87u m=4
+
+* input plates
+xsi1p A1P P1D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ a few kohm, small beside the core's source
+xsi1n A1N P1D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsi1s A1P P2D A1N VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ shorts the plates, 8 pF in series
+
+* reference plates, REFP on side P only when Q is high
+xsr1pa R1P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ NMOS passes 1.2 V with VDD on the gate
+xsr1pb R1P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1pc R1P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1na R1N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nb R1N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nc R1N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
+* summing-side plates, opened first
+xsb1p B1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsb1n B1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsc1p C1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch_small
+xsc1n C1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch_small
+
+* amplifier, side P sums into its inverting input
+xota1 VDD VSS S1N S1P O1P O1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
+
+* reset
+xrs1p O1P S1P VDD VSS RSTH RSTHB sd_transmission_gate
+xrs1n O1N S1N VDD VSS RSTH RSTHB sd_transmission_gate
+
+* est. wire load
+cwa1p A1P VSS 60f
+cwa1n A1N VSS 60f
+cwr1p R1P VSS 10f
+cwr1n R1N VSS 10f
+cwb1p B1P VSS 60f
+cwb1n B1N VSS 60f
+cwc1p C1P VSS 10f
+cwc1n C1N VSS 10f
+cws1p S1P VSS 30f
+cws1n S1N VSS 30f
+cwo1p O1P VSS 40f
+cwo1n O1N VSS 40f
+.ends sd_first_integrator
+
 * CMOS SWITCH
 .subckt sd_transmission_gate A B VDD VSS ON OFF
 xn A ON B VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ for 0.5 pF and the reset, below 10 kohm
@@ -146,6 +152,15 @@ xp1 PLATE P1B VCM VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=
 xn2 PLATE P2 SUM VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 xp2 PLATE P2B SUM VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
 .ends sd_plate_switch
+
+* REFERENCE-PLATE SWITCHES
+* the same, for a 0.25 pF plate
+.subckt sd_plate_switch_small PLATE VCM SUM VDD VSS P1 P1B P2 P2B
+xn1 PLATE P1 VCM VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.36p ad=0.36p ps=2.4u pd=2.4u $ minimum, 0.25 pF settles in a few ns
+xp1 PLATE P1B VCM VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.6u pd=3.6u
+xn2 PLATE P2 SUM VSS sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.36p ad=0.36p ps=2.4u pd=2.4u
+xp2 PLATE P2B SUM VDD sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.72p ad=0.72p ps=3.6u pd=3.6u
+.ends sd_plate_switch_small
 
 * AND GATE FOR THE DAC SWITCHES
 .subckt sd_and VDD VSS A B Y
