@@ -59,10 +59,13 @@ def settle_time(times, values, final, band):
 
 
 def vout_samples(time, clock, vout, threshold):
-    """VOUT at the end of every phase: each input capacitor is connected in both phases."""
-    edges = np.sort(np.concatenate([crossings(time, clock, threshold, +1), crossings(time, clock, threshold, -1)]))
+    """VOUT at the end of every sampling phase.
+
+    The input capacitors meet the core in P1 alone, which ends as CLK falls.
+    """
+    edges = crossings(time, clock, threshold, -1)
     if edges.size < 4:
-        raise ConversionError("fewer than four CLK edges")
+        raise ConversionError("fewer than four CLK falling edges")
     return edges, sample(time, vout, edges)
 
 

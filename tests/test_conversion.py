@@ -68,7 +68,25 @@ def test_settling_of_an_exponential(tmp_path):
     band = 0.1 / 400 * 1.2 / 8
     expected = tau * np.log(step / band)
     settle = conversion.measure(path, 100.0, VDDD, LINEAR_MAP)["settle_us"] * 1e-6
-    assert expected <= settle <= expected + PERIOD / 2 + 1e-9
+    assert expected <= settle <= expected + PERIOD + 1e-9
+
+
+def test_settling_ignores_the_transfer_phase(tmp_path):
+    def vout(time):
+        late_rising_edge = (time > 100e-6) & (np.mod(time, PERIOD) < 5e-9)
+        return np.where(late_rising_edge, 0.5, 0.06)
+
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128), vout=vout)
+    assert conversion.measure(path, 100.0, VDDD, LINEAR_MAP)["settle_us"] < 1.0
+
+
+def test_settling_sees_the_end_of_the_sampling_phase(tmp_path):
+    def vout(time):
+        late_falling_edge = (time > 100e-6) & (time < 120e-6) & (np.abs(np.mod(time, PERIOD) - PERIOD / 2) < 5e-9)
+        return np.where(late_falling_edge, 0.5, 0.06)
+
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128), vout=vout)
+    assert 119.0 < conversion.measure(path, 100.0, VDDD, LINEAR_MAP)["settle_us"] < 121.0
 
 
 @pytest.mark.parametrize("sign", [+1, -1])
