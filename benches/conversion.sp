@@ -79,5 +79,6 @@ echo "int2_swing_high_v = $&int2p_high"
 echo "int2_swing_high_v = $&int2n_high"
 echo "int2_swing_low_v = $&int2p_low"
 echo "int2_swing_low_v = $&int2n_low"
+rusage all
 .endc
 .end
