@@ -1,12 +1,19 @@
 CONFIG := signoff/pautherm.toml
 CORNER ?= tt
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: check test signoff lock linearity supply stability conversion reading map results clean
+.PHONY: check test signoff lock linearity supply stability sampling_kick conversion reading map results clean
 
 check: test signoff
 
-test:
+# PYTHON WITH PYTEST, WHICH THE MACHINE'S PYTHON LACKS
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -16,19 +23,19 @@ lock:
 	signoff lock
 
 # BENCHES AT ONE CORNER
-linearity supply stability conversion:
+linearity supply stability sampling_kick conversion:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 reading:
 	signoff sim $(CONFIG) conversion --corner tt | grep -E 'reading_c|error_c'
 
 # FIXED MAP, FROM THE TYPICAL LINEARITY RUN
-map:
+map: $(PYTHON)
 	signoff sim $(CONFIG) linearity --corner tt
 	$(PYTHON) -m pautherm.fit_map build/signoff/pautherm.sim.linearity/spec/linearity/tt/linearity_vout.txt \
 		--run "signoff sim $(CONFIG) linearity --corner tt, schematic, $$(date -u +%F)"
 
-results:
+results: $(PYTHON)
 	$(PYTHON) -m pautherm.results build/signoff/pautherm/spec --run "$(RUN)"
 
 clean:
