@@ -127,3 +127,35 @@ the last column names the bench or test that covers it.
        conversion. The model must take core noise as this folded full-band
        figure.
      - resolution row of the model, on the pending list
+
+Review of the first whole chain
+-------------------------------
+
+The first whole-chain netlists and waveforms were read again and their decks
+rerun. The finding below changed the modulator input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Sampling kick. The old sampling deck read 80.43 mV at the phase ends
+       against 52.29 mV at rest at tt. At each P1D edge a cross-coupled
+       input capacitor arrived carrying the other output plus the 50 mV
+       offset of the summing nodes and dumped about 0.2 pC onto OUTN. B2
+       jumped about 100 mV, Q2 pulled C2 to ground, and A2's 2 µA sink
+       slewed B2 for more than a microsecond.
+     - serious
+     - Each input capacitor samples its own output and the bottom plates
+       are shorted in P2 (Cin = 16 Cref, 4 pF), the reference capacitors
+       have their own top-plate switches, VCM comes from vcm_buffer, and
+       the A1 and A2 followers and sinks run at 8 µA at the replica's
+       density.
+     - benches/sampling_kick.sp at every corner (+26, +61 and +13 µV at
+       tt, slow_cold and fast_hot, not yet within 18 µV); conversion rows
+       (-0.18 °C at tt, -0.17 °C at fast_hot)

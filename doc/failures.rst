@@ -211,3 +211,50 @@ Conversion attempt 2, on a scratch copy of the design
    gives the reference capacitors their own top-plate switches and drives VCM
    from a buffer. The committed design is not changed, and the conversion rows
    stay on the pending list.
+
+Conversion attempt 3: the revised input network
+   The first integrator now samples each core output on its own 4 pF
+   capacitor (16 units) and shorts the two bottom plates in P2, the
+   reference capacitors have their own top-plate switches, VCM comes from
+   vcm_buffer, and the A1 and A2 followers and sinks run at four times the
+   replica current (8 µA) at the replica's current density. The first
+   integrator is one subcircuit, which benches/sampling_kick.sp instantiates
+   under the real core with the real vcm_buffer and a d = 1, 0, 0 pattern.
+   That deck reads VOUT at 21 P1 ends within +26 µV of the core at rest at
+   tt, +61 µV at slow_cold and +13 µV at fast_hot (``signoff sim
+   signoff/pautherm.toml sampling_kick``, schematic). The error is the same
+   at every P1 end to within 3 µV, so it is a steady shift of the A2 loop
+   under the periodic kick, not an unfinished recovery. It is 0.15 °C at
+   tt and 0.35 °C at slow_cold, and is not yet inside the 18 µV (0.1 °C)
+   that the plan gives the kick.
+
+   The whole chain (``signoff sim signoff/pautherm.toml conversion``,
+   schematic) read x = 0.34837 at tt, -0.18 °C through the frozen map, and
+   -0.17 °C at fast_hot. VOUT at the P1 ends settled at 15.5 µs and 12.5 µs,
+   before the RST release at 20 µs. The supply current at tt is 96.3 µA.
+   The fixed map was left as it was, because the tt linearity run of this
+   core still lies within 8 mK of it.
+
+Integrator 1 settles slower with 4 pF input capacitors
+   The feedback factor of the first integrator in P2 fell from about 0.31 to
+   0.19, and its unity-gain frequency to 2.3 MHz. The stability bench's
+   largest transfer step now leaves 6015 ppm at 560 ns at tt, 8420 ppm at
+   slow_cold and 5746 ppm at fast_hot, against 151 to 255 ppm before. The
+   input and reference charges are transferred together and the residue is
+   lost at the next P1, so the linear part only scales the first
+   integrator's gain, which moves x by about 2ε/(N - 3). Only a difference
+   in the settled fraction between the d = 0 and d = 1 steps acts as an
+   input error, x(1 - x) times that difference. The conversion runs at tt and
+   fast_hot agree with the linearity runs within 0.2 °C, so this is kept and
+   watched.
+
+Timestep too small at slow_cold
+   The slow_cold conversion run stopped at 40.5 µs, just after a P1 end,
+   with "Timestep too small" in the self-heating model of one Q2 unit. Up
+   to then VOUT at every P1 end had settled at 40.630 mV, 16 µV from the
+   core at rest. Each Q2 unit dissipates about 0.2 µW, so its self-heating
+   is about 2 mK. The fix is to run the devices that dissipate under 1 µW
+   (the Q2 units, the idle units on C1, the translinear loop) with
+   selft = 0, with that reason beside them, and to run the slow_cold
+   conversion again. It is not built yet, so the conversion and startup
+   rows stay on the pending list at that corner.

@@ -15,7 +15,8 @@ devices. The bitstream interface runs at the 1.2 V core supply.
    | ptat_bias   |---------->|  dvbe_core   |------>|     sd_modulator      |------>| sinc2_decimator|--> DATA
    | Q3:Q4 = 1:8 |  ICORR    | Q1, Q2 = 8x  | OUTN  | 2 SC integrators      |  RST  | (not built yet)|
    | R1, start-up|---------->| A1, A2, R3   |------>| comparator, DAC, clock|<------|                |
-   +-------------+  IB1,IB2  +--------------+       +-----------------------+  CLK  +----------------+
+   +-------------+ IB1,2,3   +--------------+       | vcm_buffer            |  CLK  +----------------+
+                                                    +-----------------------+
                                                       ^ REFP, REFN (1.2 V)      ^ 1 MHz
 ```
 
@@ -23,13 +24,14 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 
 | Block | File | Topology |
 |---|---|---|
-| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1 and IB2 outputs, ICORR by a translinear square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
-| base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base |
+| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR by a translinear square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
+| base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
 | dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
 | comparator | design/comparator.sp | StrongARM latch with PMOS input pair and a NAND SR latch |
 | clock_gen | design/clock_gen.sp | Level shifters for CLK and RST (VDDD to VDD), NOR non-overlap pair with RC-delayed feedback, delayed phases for bottom-plate sampling, switch drivers, comparator clock |
-| sd_modulator | design/sd_modulator.sp | Two delaying SC integrators with feedback to both, cross-coupled input sampling that rejects the input common mode, 1-bit reference DAC, integrator reset, BS buffer on VDDD |
+| vcm_buffer | design/vcm_buffer.sp | PMOS half-supply divider and a unity-gain PMOS-input amplifier with a 3.5 pF holding capacitor, for the top-plate and common-mode level VCM |
+| sd_modulator | design/sd_modulator.sp | Two delaying SC integrators with feedback to both. The first samples each core output on its own 4 pF capacitor and shorts the two bottom plates in the transfer phase, which rejects the input common mode, and its reference capacitors have their own top-plate switches. 1-bit reference DAC, integrator reset, BS buffer on VDDD |
 | pautherm | design/pautherm.sp | Top level: ptat_bias, dvbe_core, sd_modulator |
 
 ## Ports of the top level
@@ -99,19 +101,21 @@ From `signoff run signoff/pautherm.toml of commit 5b9c394 in .ci/run on a clean 
 <!-- end of results -->
 
 One power-up and conversion transient of the whole chain (`signoff sim
-signoff/pautherm.toml conversion --corner tt`, 151 µs of circuit time) took 36.8
-minutes of CPU on one thread, against the plan's 5 minutes. The time steps are set
+signoff/pautherm.toml conversion`, 151 µs of circuit time) took about 58 minutes
+of wall time on one thread at tt, with five other runs on the machine, against the
+plan's 5 minutes. The first cut took 36.8 minutes of CPU. The time steps are set
 by the clock generator: each CLK edge starts a chain of about a dozen gate and RC
 transitions, and at reltol = 1e-4 the simulator takes about 830 steps per clock
 period, 15 to 25 ns after each edge. Looser tolerances (reltol = 1e-3, chgtol of
 1e-13 or more, trtol of 15 or more) stall the self-heating npn13G2 model in the
-core during the supply ramp, so the bench keeps reltol = 1e-4. The whole sign-off run, with
-the three conversion runs side by side, took 2150 s on 8 cores.
+core during the supply ramp, so the bench keeps reltol = 1e-4. The deck ends with
+`rusage all`, so each run's log gives its CPU time and time points.
 
-The conversion rows are not met. Every sampling phase kicks the core outputs by far more
-than A1 and A2 can recover from within the phase, so the modulator sees 90 mV at tt for the
-52.3 mV that the core gives at rest. doc/failures.rst records this attempt and a second
-one on a scratch copy, with the changes that the next attempt makes.
+The 128-cycle conversion reads -0.18 °C at tt and -0.17 °C at fast_hot (`signoff sim
+signoff/pautherm.toml conversion`, schematic, 2026-12-21). At slow_cold the
+transient stops at 40.5 µs with "Timestep too small" in the self-heating model of a Q2
+unit, so the conversion and startup rows have no value there and stay on the pending
+list (doc/failures.rst).
 
 ## Use
 
@@ -123,29 +127,33 @@ On a fresh machine, a conversion at the typical corner, with its reading:
 
     make reading
 
+It runs one whole-chain transient, about an hour on one thread.
+
 All tests, unit tests first and then the whole sign-off run:
 
     make check
 
-A bench at one corner, while designing: `make linearity CORNER=slow_cold` (also
-`supply`, `stability`, `conversion`). `make map` refits the fixed map.
+`make check` sets up a Python environment with pytest in build/venv on its first run,
+because the machine's python3 has none. A bench at one corner, while designing: `make linearity CORNER=slow_cold` (also `supply`,
+`stability`, `sampling_kick`, `conversion`). `make map` refits the fixed map.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks: linearity, supply, stability, conversion, and the npn13G2 characterisation deck |
+| benches/ | ngspice decks: linearity, supply, stability, sampling_kick, conversion, and the npn13G2 characterisation deck |
 | pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit and the results table |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 
-Three block decks are kept beside the sign-off benches and are not in its configuration:
-benches/clocking.sp (clock_gen and comparator at bench levels), benches/modulator.sp
-(sd_modulator fed from bench sources) and benches/sampling_kick.sp (the core's recovery
-from the input sampling, against an identical core at rest). Each runs through `signoff sim` once it is added
-as a `[[bench]]` to a copy of the configuration.
+Two block decks are kept beside the sign-off benches and are not in its configuration:
+benches/clocking.sp (clock_gen and comparator at bench levels) and benches/modulator.sp
+(sd_modulator fed from bench sources). Each runs through `signoff sim` once it is added
+as a `[[bench]]` to a copy of the configuration. benches/sampling_kick.sp, the core's
+recovery from the input sampling against an identical core at rest, is a bench of the
+configuration without a row, and prints phase_end_error_uv.
 
 The characterisation deck (`signoff sim signoff/pautherm.toml characterise_npn --corner tt`) gives, for one npn13G2 unit at 2 µA on typical models, VAF
 = 140.8 V and VAR = 4.617 V at 27 C (135.8 and 4.609 V at -40 C, 134.8 and 4.632 V at
