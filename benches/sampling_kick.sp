@@ -35,26 +35,39 @@ vcm_rest cm_rest 0 pwl(0 0 10u {vdd/2})
 
 * PHASES
 * As clock_gen gives them at 1 MHz: P1 while CLK is high, P1D 3 ns behind P1,
-* P2 14 ns after P1D falls.
+* P2 14 ns after P1D falls. Each line is fed through about the on-resistance of
+* a clock_gen output stage.
 .param edge=2n
-vp1 p1 0 pulse(0 {vdd} 15n {edge} {edge} 466n 1u)
-vp1b p1b 0 pulse({vdd} 0 15n {edge} {edge} 466n 1u)
-vp1d p1d 0 pulse(0 {vdd} 18n {edge} {edge} 466n 1u)
-vp2 p2 0 pulse(0 {vdd} 500n {edge} {edge} 466n 1u)
-vp2b p2b 0 pulse({vdd} 0 500n {edge} {edge} 466n 1u)
-vp2d p2d 0 pulse(0 {vdd} 503n {edge} {edge} 466n 1u)
+vp1 p1_source 0 pulse(0 {vdd} 15n {edge} {edge} 466n 1u)
+vp1b p1b_source 0 pulse({vdd} 0 15n {edge} {edge} 466n 1u)
+vp1d p1d_source 0 pulse(0 {vdd} 18n {edge} {edge} 466n 1u)
+vp2 p2_source 0 pulse(0 {vdd} 500n {edge} {edge} 466n 1u)
+vp2b p2b_source 0 pulse({vdd} 0 500n {edge} {edge} 466n 1u)
+vp2d p2d_source 0 pulse(0 {vdd} 503n {edge} {edge} 466n 1u)
 
 * DECISIONS
 * d = 1, 0, 0 repeated, x = 1/3, near the core's 0.35 at 27 C, so the integrator
 * stays in range and both reference steps occur.
-vdacp dacp 0 pulse(0 {vdd} 503n {edge} {edge} 466n 3u)
+vdacp dacp_source 0 pulse(0 {vdd} 503n {edge} {edge} 466n 3u)
 vdacn1 dacn1 0 pulse(0 {vdd} 1.503u {edge} {edge} 466n 3u)
-vdacn2 dacn dacn1 pulse(0 {vdd} 2.503u {edge} {edge} 466n 3u)
+vdacn2 dacn_source dacn1 pulse(0 {vdd} 2.503u {edge} {edge} 466n 3u)
 
 * RESET
 * released after the ramp, at a CLK rising edge
-vrst rsth 0 pwl(0 0 1u {vdd} 12.005u {vdd} 12.007u 0)
-vrstb rsthb 0 pwl(0 0 12.005u 0 12.007u {vdd})
+vrst rsth_source 0 pwl(0 0 1u {vdd} 12.005u {vdd} 12.007u 0)
+vrstb rsthb_source 0 pwl(0 0 12.005u 0 12.007u {vdd})
+
+* DRIVER OUTPUT RESISTANCE
+rdrive_p1 p1_source p1 1k
+rdrive_p1b p1b_source p1b 1k
+rdrive_p1d p1d_source p1d 1k
+rdrive_p2 p2_source p2 1k
+rdrive_p2b p2b_source p2b 1k
+rdrive_p2d p2d_source p2d 1k
+rdrive_dacp dacp_source dacp 1k
+rdrive_dacn dacn_source dacn 1k
+rdrive_rsth rsth_source rsth 1k
+rdrive_rsthb rsthb_source rsthb 1k
 
 .control
 save outp outn outp_rest outn_rest o1p o1n vcm

@@ -221,8 +221,9 @@ Conversion attempt 3: the revised input network
    integrator is one subcircuit, which benches/sampling_kick.sp instantiates
    under the real core with the real vcm_buffer and a d = 1, 0, 0 pattern.
    That deck reads VOUT at 21 P1 ends within +26 µV of the core at rest at
-   tt, +61 µV at slow_cold and +13 µV at fast_hot (``signoff sim
-   signoff/pautherm.toml sampling_kick``, schematic). The error is the same
+   tt, +61 µV at slow_cold and +12 µV at fast_hot (``signoff sim
+   signoff/pautherm.toml sampling_kick``, schematic, with the phase lines
+   fed through 1 kΩ). The error is the same
    at every P1 end to within 3 µV, so it is a steady shift of the A2 loop
    under the periodic kick, not an unfinished recovery. It is 0.15 °C at
    tt and 0.35 °C at slow_cold, and is not yet inside the 18 µV (0.1 °C)
