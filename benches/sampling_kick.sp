@@ -20,8 +20,8 @@ xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwp outp 0 30f   ; est. wire load, core to modulator
 cwn outn 0 30f   ; est. wire load, core to modulator
 * second integrator's input capacitors, connected in P1
-cload1p o1p 0 0.5p
-cload1n o1n 0 0.5p
+xload1p o1p vcm cap_cmim w=12.87u l=12.87u m=2
+xload1n o1n vcm cap_cmim w=12.87u l=12.87u m=2
 
 * IDENTICAL CORE AT REST
 xbias_rest vdd 0 vbp_rest vbpc_rest icorr_rest ib1_rest ib2_rest ib3_rest ptat_bias

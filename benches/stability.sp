@@ -85,13 +85,16 @@ it1c 0 c1n dc 0 ac 0
 * input, reference and integrating capacitors, P2 connections
 xcin1p l1p s1x cap_cmim w={unit} l={unit} m=16
 xcin1n l1n s1y cap_cmim w={unit} l={unit} m=16
-xcref1p r1p s1x cap_cmim w={unit} l={unit}
-xcref1n r1n s1y cap_cmim w={unit} l={unit}
+xcref1p r1p c1x cap_cmim w={unit} l={unit}
+xcref1n r1n c1y cap_cmim w={unit} l={unit}
 xcint1p o1p s1p cap_cmim w={unit} l={unit} m=4
 xcint1n o1n s1n cap_cmim w={unit} l={unit} m=4
 * switch resistance and source impedance
 rsw1p s1x s1p 3k
 rsw1n s1y s1n 3k
+* the reference plates have their own, smaller top-plate switches
+rswc1p c1x s1p 10k
+rswc1n c1y s1n 10k
 * in P2 the input plates are shorted to each other and float
 rl1 l1p l1n 3k
 rdcl1 l1p vin 1e12

@@ -156,6 +156,6 @@ rerun. The finding below changed the modulator input.
        have their own top-plate switches, VCM comes from vcm_buffer, and
        the A1 and A2 followers and sinks run at 8 µA at the replica's
        density.
-     - benches/sampling_kick.sp at every corner (+26, +61 and +12 µV at
-       tt, slow_cold and fast_hot, not yet within 18 µV); conversion rows
+     - benches/sampling_kick.sp at every corner (+22.5, +59.3 and +7.9 µV
+       at tt, slow_cold and fast_hot, not yet within 18 µV); conversion rows
        (-0.18 °C at tt, -0.17 °C at fast_hot)

@@ -220,13 +220,13 @@ Conversion attempt 3: the revised input network
    replica current (8 µA) at the replica's current density. The first
    integrator is one subcircuit, which benches/sampling_kick.sp instantiates
    under the real core with the real vcm_buffer and a d = 1, 0, 0 pattern.
-   That deck reads VOUT at 21 P1 ends within +26 µV of the core at rest at
-   tt, +61 µV at slow_cold and +12 µV at fast_hot (``signoff sim
+   That deck reads VOUT at 21 P1 ends within +22.5 µV of the core at rest
+   at tt, +59.3 µV at slow_cold and +7.9 µV at fast_hot (``signoff sim
    signoff/pautherm.toml sampling_kick``, schematic, with the phase lines
-   fed through 1 kΩ). The error is the same
-   at every P1 end to within 3 µV, so it is a steady shift of the A2 loop
-   under the periodic kick, not an unfinished recovery. It is 0.15 °C at
-   tt and 0.35 °C at slow_cold, and is not yet inside the 18 µV (0.1 °C)
+   fed through 1 kΩ and the second integrator's input capacitors on O1P and
+   O1N). The error is the same at every P1 end to within 4 µV, so it is a
+   steady shift of the A2 loop under the periodic kick, not an unfinished
+   recovery. It is 0.13 °C at tt and 0.34 °C at slow_cold, and is not yet inside the 18 µV (0.1 °C)
    that the plan gives the kick.
 
    The whole chain (``signoff sim signoff/pautherm.toml conversion``,
@@ -239,8 +239,10 @@ Conversion attempt 3: the revised input network
 Integrator 1 settles slower with 4 pF input capacitors
    The feedback factor of the first integrator in P2 fell from about 0.31 to
    0.19, and its unity-gain frequency to 2.3 MHz. The stability bench's
-   largest transfer step now leaves 6015 ppm at 560 ns at tt, 8420 ppm at
-   slow_cold and 5746 ppm at fast_hot, against 151 to 255 ppm before. The
+   largest transfer step now leaves 5358 ppm at 560 ns at tt, 7555 ppm at
+   slow_cold and 5127 ppm at fast_hot, against 151 to 255 ppm before
+   (``signoff sim signoff/pautherm.toml stability``, with the reference
+   capacitors on their own top-plate switches). The
    input and reference charges are transferred together and the residue is
    lost at the next P1, so the linear part only scales the first
    integrator's gain, which moves x by about 2ε/(N - 3). Only a difference
