@@ -67,5 +67,6 @@ foreach tval -40 27 125
   echo "var_v = $&var  (vbc $vbcr, ie $&ie0)"
   destroy all
 end
+rusage all
 .endc
 .end

@@ -11,25 +11,37 @@ vsupc vddc 0 pwl(0 0 0.2u {vdd})
 vsupx vddx 0 pwl(0 0 0.2u {vdd})
 vsupd vddd 0 pwl(0 0 0.2u {vddd})
 
-* CLOCK AND RESET AT VDDD LEVELS
+* CLOCK, RESET AND CHOP AT VDDD LEVELS
 vclk clk_src 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk 50
 vrst rst_src 0 pulse(0 {vddd} 0.3u 2n 2n 1.4u 100u)
 rrst rst_src rst 50
+* CHOP toggles before 2 us to keep its edges out of the supply-current window.
+vchop chop_src 0 pulse(0 {vddd} 0.6u 2n 2n 1u 100u)
+rchop chop_src chop 50
 
-xclock vdd vddd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db lat rsth rsthb clock_gen
+xclock vdd vddd 0 clk rst p1 p1b p1d p1db p2 p2b p2d p2db lat rsth rsthb chop choph chophb clock_gen
 
 * SWITCH GATE LOADS
-cp1 p1 0 0.5p
-cp1b p1b 0 0.5p
-cp1d p1d 0 0.5p
-cp1db p1db 0 0.5p
-cp2 p2 0 0.5p
-cp2b p2b 0 0.5p
-cp2d p2d 0 0.5p
-cp2db p2db 0 0.5p
-crsth rsth 0 0.5p
-crsthb rsthb 0 0.5p
+* Each load is the switch gate width that sd_modulator and its two integrator_ota
+* copies put on the line, at 2.5 fF/um, the channel and overlap charge of a switch
+* with its terminals at VSS. clock_gen adds 40 fF of wire, so a phase line carries
+* 50 to 92 fF in all.
+cp1 p1 0 35f $ 14 um of NMOS
+cp1b p1b 0 52f $ 20.8 um of PMOS
+cp1d p1d 0 35f $ 14 um of NMOS
+cp1db p1db 0 10f $ 4 um of PMOS
+cp2 p2 0 35f $ 14 um of NMOS
+cp2b p2b 0 52f $ 20.8 um of PMOS
+cp2d p2d 0 25f $ 6 um of NMOS and two sd_and inputs
+cp2db p2db 0 10f $ 4 um of PMOS
+crsth rsth 0 16f $ 4 um of NMOS and the 6 fF kick capacitor
+crsthb rsthb 0 20f $ 8 um of PMOS
+
+* CHOPPER GATE LOADS
+* 8 to 12 switches of 1 to 4 um on each line
+cchoph choph 0 0.1p
+cchophb chophb 0 0.1p
 
 * COMPARATOR INPUT
 * The difference changes sign in every sampling phase: +1 mV for the decisions at
@@ -78,8 +90,10 @@ cqb16 qb16 0 30f
 
 .control
 save v(clk) v(rst) v(p1) v(p2) v(p1d) v(p2d) v(p1b) v(p2b) v(lat) v(rsth) v(xclock.clkh)
++ v(p1db) v(p2db) v(chop) v(choph) v(chophb)
 + v(q12) v(qb12) v(q06) v(q09) v(q15) v(q16) i(vsup) i(vsupc) i(vsupd)
-tran 0.1n 6u
+* The conversion deck's step limit, so that points_per_period compares with it
+tran 2n 6u 0 10n
 
 * NON-OVERLAP AT THE 10 % LEVEL
 let lo = 0.1*vdd_v
@@ -105,6 +119,18 @@ meas tran p1_rise_time trig v(p1) val=$&lo rise=1 td=3.4u targ v(p1) val=$&hi ri
 meas tran p1_fall_time trig v(p1) val=$&hi fall=1 td=2.9u targ v(p1) val=$&lo fall=1 td=2.9u
 let edge = max(p1_rise_time, p1_fall_time)*1e9
 echo "p1_edge_ns = $&edge"
+let fastest = edge
+let slowest_edge = edge
+foreach node p1b p1d p1db p2 p2b p2d p2db
+  let up = 1
+  let down = 1
+  meas tran up trig v($node) val=$&lo rise=1 td=2.9u targ v($node) val=$&hi rise=1 td=2.9u
+  meas tran down trig v($node) val=$&hi fall=1 td=2.9u targ v($node) val=$&lo fall=1 td=2.9u
+  let fastest = min(fastest, min(up, down)*1e9)
+  let slowest_edge = max(slowest_edge, max(up, down)*1e9)
+end
+echo "phase_edge_min_ns = $&fastest"
+echo "phase_edge_max_ns = $&slowest_edge"
 
 * DELAYED PHASES AT HALF SWING
 meas tran p1_half when v(p1)=$&mid fall=1 td=2.9u
@@ -204,6 +230,24 @@ meas tran rsth_high find v(rsth) at=1u
 meas tran rsth_low find v(rsth) at=3u
 echo "rsth_high_v = $&rsth_high"
 echo "rsth_low_v = $&rsth_low"
+meas tran chop_up when v(chop)=$&dmid rise=1 td=0.5u
+meas tran choph_up when v(choph)=$&mid rise=1 td=0.5u
+meas tran chophb_down when v(chophb)=$&mid fall=1 td=0.5u
+meas tran chop_down when v(chop)=$&dmid fall=1 td=1.5u
+meas tran choph_down when v(choph)=$&mid fall=1 td=1.5u
+meas tran chophb_up when v(chophb)=$&mid rise=1 td=1.5u
+let choph_rise = (choph_up - chop_up)*1e9
+let choph_fall = (choph_down - chop_down)*1e9
+let chophb_fall = (chophb_down - chop_up)*1e9
+let chophb_rise = (chophb_up - chop_down)*1e9
+echo "choph_rise_delay_ns = $&choph_rise"
+echo "choph_fall_delay_ns = $&choph_fall"
+echo "chophb_fall_delay_ns = $&chophb_fall"
+echo "chophb_rise_delay_ns = $&chophb_rise"
+meas tran choph_high find v(choph) at=1.5u
+meas tran chophb_low find v(chophb) at=1.5u
+echo "choph_high_v = $&choph_high"
+echo "chophb_low_v = $&chophb_low"
 
 * SUPPLY CURRENT
 meas tran idd_clock avg i(vsup) from=2u to=6u
@@ -221,6 +265,12 @@ echo "comparator_idd_ua = $&comparator_ua"
 echo "idd_ua = $&idd_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "idle_na = $&idle_na"
+
+* TIME POINTS
+let settled = time ge 2u
+let points = mean(settled)*length(time)/4
+echo "points_per_period = $&points"
+rusage all
 .endc
 
 .end

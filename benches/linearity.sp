@@ -92,5 +92,6 @@ echo "vce_q1_v = $&vce_q1"
 let pp_short = vecmax(resid_short) - vecmin(resid_short)
 echo "nonlinearity_short_pp_mk = $&pp_short"
 wrdata linearity_vout.txt vout
+rusage all
 .endc
 .end

@@ -42,7 +42,7 @@ rclk clks clk 50
 vrst rsts 0 pwl(0 0 2u {vddd} {release} {vddd} {release+2n} 0)
 rrst rsts rst 50
 
-xmod vdd vddd 0 inp inn refp refn clk rst bs ib1 ib2 ib3 sd_modulator
+xmod vdd vddd 0 inp inn refp refn clk rst 0 bs ib1 ib2 ib3 sd_modulator
 * decimator input and wire
 cbs bs 0 30f
 

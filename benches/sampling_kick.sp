@@ -15,7 +15,7 @@ rrefn refn_source refn 50
 xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
 xvcm vdd 0 vcm ib3 vcm_buffer
-xint1 vdd 0 outp outn refp refn vcm ib1 o1p o1n p1 p1b p1d p2 p2b p2d dacp dacn rsth rsthb sd_first_integrator
+xint1 vdd 0 outp outn refp refn vcm ib1 o1p o1n p1 p1b p1d p2 p2b p2d dacp dacn rsth rsthb 0 vdd sd_first_integrator
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cwp outp 0 30f   ; est. wire load, core to modulator
 cwn outn 0 30f   ; est. wire load, core to modulator
@@ -58,16 +58,16 @@ vrst rsth_source 0 pwl(0 0 1u {vdd} 12.005u {vdd} 12.007u 0)
 vrstb rsthb_source 0 pwl(0 0 12.005u 0 12.007u {vdd})
 
 * DRIVER OUTPUT RESISTANCE
-rdrive_p1 p1_source p1 1k
-rdrive_p1b p1b_source p1b 1k
-rdrive_p1d p1d_source p1d 1k
-rdrive_p2 p2_source p2 1k
-rdrive_p2b p2b_source p2b 1k
-rdrive_p2d p2d_source p2d 1k
-rdrive_dacp dacp_source dacp 1k
-rdrive_dacn dacn_source dacn 1k
-rdrive_rsth rsth_source rsth 1k
-rdrive_rsthb rsthb_source rsthb 1k
+rdrive_p1 p1_source p1 6.5k
+rdrive_p1b p1b_source p1b 6.5k
+rdrive_p1d p1d_source p1d 6.5k
+rdrive_p2 p2_source p2 6.5k
+rdrive_p2b p2b_source p2b 6.5k
+rdrive_p2d p2d_source p2d 6.5k
+rdrive_dacp dacp_source dacp 6.5k
+rdrive_dacn dacn_source dacn 6.5k
+rdrive_rsth rsth_source rsth 6.5k
+rdrive_rsthb rsthb_source rsthb 6.5k
 
 .control
 save outp outn outp_rest outn_rest o1p o1n vcm

@@ -1,26 +1,23 @@
-loop stability of a1, a2 and the integrator amplifiers
+loop stability of a1, a2, the integrator amplifiers and the vcm buffer
 .include ../design/integrator_ota.sp
+.include ../design/sd_modulator.sp
+.include ../design/vcm_buffer.sp
 
 * SUPPLY
 vsupply vsource 0 {vdd}
 rsupply vsource vdd 10
 
 * BIAS AND A COMPLETE CORE
-* The complete core is loaded as in use and gives the sink bias (xcore.vbn) to the opened loops.
+* The complete core gives the sink bias (xcore.vbn) to the opened loops. Its
+* outputs and the bias outputs are loaded as in use, by the modulator network
+* held in P1 under the VCM buffer below.
 xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
-xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vcm cm 0 0.9
-xsamplep outp cm cap_cmim w=12.87u l=12.87u m=16
-xsamplen outn cm cap_cmim w=12.87u l=12.87u m=16
 
 * SECOND BIAS FOR THE OPENED LOOPS
+* Its bias outputs feed the modulator network held in P2.
 xbias_loop vdd 0 vbp_loop vbpc_loop icorr_loop ib1_loop ib2_loop ib3_loop ptat_bias
-xload1_loop ib1_loop ib1_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload2_loop ib2_loop ib2_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload3_loop ib3_loop ib3_loop 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * A1 LOOP, OPENED AT B1
 * The same branch and driver cells as in dvbe_core, with the probe between the follower and B1.
@@ -40,6 +37,115 @@ cwire2 b2 0 20f   ; est. wire load
 xsample2 b2 cm cap_cmim w=12.87u l=12.87u m=16
 
 .param injection=0
+
+* VCM BUFFER UNDER THE MODULATOR
+* One buffer for each phase, each loaded by the whole modulator network with
+* the phase lines held by the sources of the integrator sections below (h for
+* P1, p for P2). In P1 VCM sees every summing-side and reference top plate of
+* both integrators and the sampling pairs of both CMFB circuits, about 10 pF. In
+* P2 it sees only the second integrator's input plates in series with its
+* summing nodes, under 1 pF. The loop is opened at the gate of the feedback
+* device, with the same probes as A1 and A2.
+vrefp refp 0 1.2
+xbuffer_p1 vdd 0 vcm_p1 fb_p1 ib3 vcm_buffer_amplifier
+vbreak_p1 vcm_p1 fb_p1 dc 0 ac {1-injection}
+ibreak_p1 0 fb_p1 dc 0 ac {injection}
+xnetwork_p1 vdd 0 vcm_p1 outp outn refp 0 ib1 ib2 h1 h1b h1 h1b h2 h2b h2 h2b 0 0 modulator_network
+
+xbuffer_p2 vdd 0 vcm_p2 fb_p2 ib3_loop vcm_buffer_amplifier
+vbreak_p2 vcm_p2 fb_p2 dc 0 ac {1-injection}
+ibreak_p2 0 fb_p2 dc 0 ac {injection}
+xnetwork_p2 vdd 0 vcm_p2 outp outn refp 0 ib1_loop ib2_loop p1 p1b p1 p1b p2 p2b p2 p2b p2 0 modulator_network
+
+* both integrators as placed in sd_modulator, with the clock and decision held
+.subckt modulator_network VDD VSS VCM INP INN REFP REFN IB1 IB2 P1 P1B P1D P1DB P2 P2B P2D P2DB DACP DACN
+
+* first integrator
+xin1p A1P B1P cap_cmim w=12.87u l=12.87u m=16
+xin1n A1N B1N cap_cmim w=12.87u l=12.87u m=16
+xref1p R1P C1P cap_cmim w=12.87u l=12.87u
+xref1n R1N C1N cap_cmim w=12.87u l=12.87u
+xint1p O1P S1P cap_cmim w=12.87u l=12.87u m=4
+xint1n O1N S1N cap_cmim w=12.87u l=12.87u m=4
+xsi1p A1P P1D INP VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsi1n A1N P1D INN VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsi1s A1P P2D A1N VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xsr1pa R1P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1pb R1P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1pc R1P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1na R1N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nb R1N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr1nc R1N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsb1p B1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsb1n B1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsc1p C1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch_small
+xsc1n C1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch_small
+xota1 VDD VSS S1N S1P O1P O1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
+xrs1p O1P S1P VDD VSS VSS VDD sd_transmission_gate
+xrs1n O1N S1N VDD VSS VSS VDD sd_transmission_gate
+cwa1p A1P VSS 60f
+cwa1n A1N VSS 60f
+cwr1p R1P VSS 10f
+cwr1n R1N VSS 10f
+cwb1p B1P VSS 60f
+cwb1n B1N VSS 60f
+cwc1p C1P VSS 10f
+cwc1n C1N VSS 10f
+cws1p S1P VSS 30f
+cws1n S1N VSS 30f
+cwo1p O1P VSS 40f
+cwo1n O1N VSS 40f
+
+* second integrator
+xin2p A2P B2P cap_cmim w=12.87u l=12.87u m=2
+xin2n A2N B2N cap_cmim w=12.87u l=12.87u m=2
+xref2p R2P B2P cap_cmim w=12.87u l=12.87u
+xref2n R2N B2N cap_cmim w=12.87u l=12.87u
+xint2p O2P S2P cap_cmim w=12.87u l=12.87u m=2
+xint2n O2N S2N cap_cmim w=12.87u l=12.87u m=2
+xsi2pa A2P O1P VDD VSS P1D P1DB sd_transmission_gate
+xsi2pb A2P VCM VDD VSS P2D P2DB sd_transmission_gate
+xsi2na A2N O1N VDD VSS P1D P1DB sd_transmission_gate
+xsi2nb A2N VCM VDD VSS P2D P2DB sd_transmission_gate
+xsr2pa R2P P1D REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2pb R2P DACP REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2pc R2P DACN REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2na R2N P1D REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2nb R2N DACP REFN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsr2nc R2N DACN REFP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsb2p B2P VCM S2P VDD VSS P1 P1B P2 P2B sd_plate_switch
+xsb2n B2N VCM S2N VDD VSS P1 P1B P2 P2B sd_plate_switch
+xota2 VDD VSS S2N S2P O2P O2N IB2 VCM P1 P1B P2 P2B integrator_ota mult=1
+xrs2p O2P S2P VDD VSS VSS VDD sd_transmission_gate
+xrs2n O2N S2N VDD VSS VSS VDD sd_transmission_gate
+xkick VSS S2N cap_cmim w=2u l=2u
+cwa2p A2P VSS 20f
+cwa2n A2N VSS 20f
+cwr2p R2P VSS 10f
+cwr2n R2N VSS 10f
+cwb2p B2P VSS 20f
+cwb2n B2N VSS 20f
+cws2p S2P VSS 20f
+cws2n S2N VSS 20f
+cwo2p O2P VSS 30f
+cwo2n O2N VSS 30f
+* comparator input pair
+cn2p O2P VSS 20f
+cn2n O2N VSS 20f
+
+* DC paths for the operating point only
+* The summing nodes, the shorted input plates and CMC have no DC path of their
+* own. These act only below 1 kHz.
+rdc1p O1P S1P 1g
+rdc1n O1N S1N 1g
+rdca1 A1P INP 1g
+bcm1 c1dc VSS v=v(IB1)+0.5*(v(O1P)+v(O1N))-v(VCM)
+rcmdc1 c1dc xota1.cmc 1g
+rdc2p O2P S2P 1g
+rdc2n O2N S2N 1g
+bcm2 c2dc VSS v=v(IB2)+0.5*(v(O2P)+v(O2N))-v(VCM)
+rcmdc2 c2dc xota2.cmc 1g
+.ends modulator_network
 
 * INTEGRATOR AMPLIFIERS
 * Both integrators are held in P2 (charge transfer), the phase with the
@@ -165,13 +271,13 @@ vh2 h2 0 0
 vh2b h2b 0 {vdd}
 vdd3 vdd3 0 {vdd}
 vdd4 vdd4 0 {vdd}
-ib3 vdda ib3 2u
-rib3 vdda ib3 100meg
-ib4 vdda ib4 2u
-rib4 vdda ib4 100meg
+ib3 vdda ota_ib3 2u
+rib3 vdda ota_ib3 100meg
+ib4 vdda ota_ib4 2u
+rib4 vdda ota_ib4 100meg
 
-xa3 vdd3 0 g3p g3n o3p o3n ib3 c3g integrator_ota_amplifier mult=2
-xc3 vdd3 0 o3p o3n c3n vcm ib3 h1 h1b h2 h2b integrator_ota_cmfb
+xa3 vdd3 0 g3p g3n o3p o3n ota_ib3 c3g integrator_ota_amplifier mult=2
+xc3 vdd3 0 o3p o3n c3n vcm ota_ib3 h1 h1b h2 h2b integrator_ota_cmfb
 vt3p s3p g3n dc 0 ac 0
 vt3n s3n g3p dc 0 ac 0
 vt3c c3n c3g dc 0 ac 0
@@ -192,11 +298,11 @@ xcs3p l3p vcm cap_cmim w={unit} l={unit} m=2
 xcs3n l3n vcm cap_cmim w={unit} l={unit} m=2
 rdc3p o3p s3p 1e12
 rdc3n o3n s3n 1e12
-bcm3 c3dc 0 v=v(ib3)+0.5*(v(o3p)+v(o3n))-v(vcm)
+bcm3 c3dc 0 v=v(ota_ib3)+0.5*(v(o3p)+v(o3n))-v(vcm)
 rcmdc3 c3dc c3n 1e9
 
-xa4 vdd4 0 g4p g4n o4p o4n ib4 c4g integrator_ota_amplifier mult=1
-xc4 vdd4 0 o4p o4n c4n vcm ib4 h1 h1b h2 h2b integrator_ota_cmfb
+xa4 vdd4 0 g4p g4n o4p o4n ota_ib4 c4g integrator_ota_amplifier mult=1
+xc4 vdd4 0 o4p o4n c4n vcm ota_ib4 h1 h1b h2 h2b integrator_ota_cmfb
 vt4p s4p g4n dc 0 ac 0
 vt4n s4n g4p dc 0 ac 0
 vt4c c4n c4g dc 0 ac 0
@@ -214,7 +320,7 @@ cn4p o4p 0 20f
 cn4n o4n 0 20f
 rdc4p o4p s4p 1e12
 rdc4n o4n s4n 1e12
-bcm4 c4dc 0 v=v(ib4)+0.5*(v(o4p)+v(o4n))-v(vcm)
+bcm4 c4dc 0 v=v(ota_ib4)+0.5*(v(o4p)+v(o4n))-v(vcm)
 rcmdc4 c4dc c4n 1e9
 
 .control
@@ -405,8 +511,8 @@ echo "integrator1_settling_error_ppm = $&err1"
 echo "integrator2_step_v = $&step2"
 echo "integrator2_settling_error_ppm = $&err2"
 
-* A1 AND A2
-save b1 b2 i(vprobe1) i(vprobe2) outp outn
+* A1, A2 AND THE VCM BUFFER
+save b1 b2 i(vprobe1) i(vprobe2) outp outn fb_p1 fb_p2 i(vbreak_p1) i(vbreak_p2)
 
 * TIAN: VOLTAGE INJECTION, THEN CURRENT INJECTION
 alterparam injection=0
@@ -414,11 +520,15 @@ reset
 ac dec 20 100 1g
 let v1 = v(b1)
 let v2 = v(b2)
+let vp1 = v(fb_p1)
+let vp2 = v(fb_p2)
 alterparam injection=1
 reset
 ac dec 20 100 1g
 let i1 = i(vprobe1)
 let i2 = i(vprobe2)
+let ip1 = i(vbreak_p1)
+let ip2 = i(vbreak_p2)
 let tv1 = -(ac5.v1 + 1)/ac5.v1
 let ti1 = -i1/(1 + i1)
 let t1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
@@ -447,5 +557,38 @@ echo "a1_unity_gain_mhz = $&f1"
 echo "a2_unity_gain_mhz = $&f2"
 echo "a1_dc_loop_gain_db = $&dc1gain"
 echo "a2_dc_loop_gain_db = $&dc2gain"
+
+* VCM BUFFER
+let tvp1 = -(ac5.vp1 + 1)/ac5.vp1
+let tip1 = -ip1/(1 + ip1)
+let tp1 = (tvp1*tip1 - 1)/(tvp1 + tip1 + 2)
+let tvp2 = -(ac5.vp2 + 1)/ac5.vp2
+let tip2 = -ip2/(1 + ip2)
+let tp2 = (tvp2*tip2 - 1)/(tvp2 + tip2 + 2)
+let magp1 = db(tp1)
+let magp2 = db(tp2)
+let phasep1 = 180/pi*cph(tp1)
+let phasep2 = 180/pi*cph(tp2)
+meas ac ugfp1 when magp1=0 fall=last
+meas ac ugfp2 when magp2=0 fall=last
+meas ac php1 find phasep1 at=ugfp1
+meas ac php2 find phasep2 at=ugfp2
+let pmp1 = 180 + php1
+let pmp2 = 180 + php2
+let fp1 = ugfp1/1e6
+let fp2 = ugfp2/1e6
+let dcp1 = magp1[0]
+let dcp2 = magp2[0]
+echo "vcm_buffer_phase_margin_deg = $&pmp1"
+echo "vcm_buffer_phase_margin_deg = $&pmp2"
+echo "vcm_buffer_ugf_mhz = $&fp1"
+echo "vcm_buffer_ugf_mhz = $&fp2"
+echo "vcm_buffer_p1_phase_margin_deg = $&pmp1"
+echo "vcm_buffer_p2_phase_margin_deg = $&pmp2"
+echo "vcm_buffer_p1_ugf_mhz = $&fp1"
+echo "vcm_buffer_p2_ugf_mhz = $&fp2"
+echo "vcm_buffer_p1_dc_loop_gain_db = $&dcp1"
+echo "vcm_buffer_p2_dc_loop_gain_db = $&dcp2"
+rusage all
 .endc
 .end

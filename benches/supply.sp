@@ -51,5 +51,6 @@ echo "sensitivity_c_per_v = $&sens"
 echo "m1_over_m2_drift_ppm_per_v = $driftv"
 let dvdt_uv = dvdt*1e6
 echo "dvout_dt_uv_per_k = $&dvdt_uv"
+rusage all
 .endc
 .end

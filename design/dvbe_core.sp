@@ -7,15 +7,16 @@ xm1 s1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   
 xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: holds the 1:1:1 ratio against C1 moving with temperature
 xm3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same unit as M1, the whole current goes through R3
 xm3c T VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq1 C1 B1 VSS VSS npn13G2   ; one unit against eight in Q2: density ratio 8
+xq1 C1 B1 VSS VSS npn13G2   ; one unit against eight in Q2: density ratio 8, 2.5 uW keeps self-heating
 * Seven idle units give C1 the same collector-substrate leakage as the eight Q2 units.
-xqdummy_1 C1 VSS VSS VSS npn13G2
-xqdummy_2 C1 VSS VSS VSS npn13G2
-xqdummy_3 C1 VSS VSS VSS npn13G2
-xqdummy_4 C1 VSS VSS VSS npn13G2
-xqdummy_5 C1 VSS VSS VSS npn13G2
-xqdummy_6 C1 VSS VSS VSS npn13G2
-xqdummy_7 C1 VSS VSS VSS npn13G2
+* They carry no current, so self-heating is off.
+xqdummy_1 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_2 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_3 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_4 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_5 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_6 C1 VSS VSS VSS npn13G2 selft=0
+xqdummy_7 C1 VSS VSS VSS npn13G2 selft=0
 xr3_1 T r3_1 VSS rppd w=1u l=52.3u b=0   ; 19 units of 13.5 kohm, the R1 unit: r = 9.5 from the 1.3 V VCE limit
 xr3_2 r3_1 r3_2 VSS rppd w=1u l=52.3u b=0
 xr3_3 r3_2 r3_3 VSS rppd w=1u l=52.3u b=0
@@ -36,11 +37,11 @@ xr3_17 r3_16 r3_17 VSS rppd w=1u l=52.3u b=0
 xr3_18 r3_17 r3_18 VSS rppd w=1u l=52.3u b=0
 xr3_19 r3_18 B1 VSS rppd w=1u l=52.3u b=0
 * The replica junctions drop to zero current during power-up and at each sampling kick,
-* where the self-heating npn13G2 model stalls the simulator. Their thermal terminal is
-* tied to VSS. A1's replicas at 2 uA would warm by about 17 mK, a PTAT shift of about
-* 30 uV in A1's offset that the fixed map takes up; A2's at 0.25 uA by under 1 mK.
-xqra RA RA VSS VSS VSS npn13G2_5t
-xqrb RB RB VSS VSS VSS npn13G2_5t
+* where the self-heating npn13G2 model stalls the simulator, so they run with selft=0.
+* A1's replicas at 2 uA would warm by about 17 mK, a PTAT shift of about 30 uV in
+* A1's offset that the fixed map takes up; A2's at 0.25 uA by under 1 mK.
+xqra RA RA VSS VSS npn13G2 selft=0
+xqrb RB RB VSS VSS npn13G2 selft=0
 xcc1 C1 VSS cap_cmim w=36.5u l=36.5u   ; dominant pole of the A1 loop
 xcbypass T B1 cap_cmim w=25.8u l=25.8u   ; 1 pF: shunts the wideband noise of R3 away from A1's input
 cwc1 C1 VSS 20f   ; est. wire load
@@ -51,30 +52,31 @@ cwt T VSS 10f   ; est. wire load
 .subckt dvbe_q2 VDD VSS VBP VBPC C2 B2 RA RB
 xm2 s2 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same unit as M1
 xm2c C2 VBPC s2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq2_1 C2 B2 VSS VSS npn13G2   ; eight separate units, each its own mismatch draw
-xq2_2 C2 B2 VSS VSS npn13G2
-xq2_3 C2 B2 VSS VSS npn13G2
-xq2_4 C2 B2 VSS VSS npn13G2
-xq2_5 C2 B2 VSS VSS npn13G2
-xq2_6 C2 B2 VSS VSS npn13G2
-xq2_7 C2 B2 VSS VSS npn13G2
-xq2_8 C2 B2 VSS VSS npn13G2
-xqra_1 RA RA VSS VSS VSS npn13G2_5t
-xqra_2 RA RA VSS VSS VSS npn13G2_5t
-xqra_3 RA RA VSS VSS VSS npn13G2_5t
-xqra_4 RA RA VSS VSS VSS npn13G2_5t
-xqra_5 RA RA VSS VSS VSS npn13G2_5t
-xqra_6 RA RA VSS VSS VSS npn13G2_5t
-xqra_7 RA RA VSS VSS VSS npn13G2_5t
-xqra_8 RA RA VSS VSS VSS npn13G2_5t
-xqrb_1 RB RB VSS VSS VSS npn13G2_5t
-xqrb_2 RB RB VSS VSS VSS npn13G2_5t
-xqrb_3 RB RB VSS VSS VSS npn13G2_5t
-xqrb_4 RB RB VSS VSS VSS npn13G2_5t
-xqrb_5 RB RB VSS VSS VSS npn13G2_5t
-xqrb_6 RB RB VSS VSS VSS npn13G2_5t
-xqrb_7 RB RB VSS VSS VSS npn13G2_5t
-xqrb_8 RB RB VSS VSS VSS npn13G2_5t
+* Each Q2 unit dissipates under 0.4 uW (warming under 5 mK), so self-heating is off.
+xq2_1 C2 B2 VSS VSS npn13G2 selft=0   ; eight separate units, each its own mismatch draw
+xq2_2 C2 B2 VSS VSS npn13G2 selft=0
+xq2_3 C2 B2 VSS VSS npn13G2 selft=0
+xq2_4 C2 B2 VSS VSS npn13G2 selft=0
+xq2_5 C2 B2 VSS VSS npn13G2 selft=0
+xq2_6 C2 B2 VSS VSS npn13G2 selft=0
+xq2_7 C2 B2 VSS VSS npn13G2 selft=0
+xq2_8 C2 B2 VSS VSS npn13G2 selft=0
+xqra_1 RA RA VSS VSS npn13G2 selft=0
+xqra_2 RA RA VSS VSS npn13G2 selft=0
+xqra_3 RA RA VSS VSS npn13G2 selft=0
+xqra_4 RA RA VSS VSS npn13G2 selft=0
+xqra_5 RA RA VSS VSS npn13G2 selft=0
+xqra_6 RA RA VSS VSS npn13G2 selft=0
+xqra_7 RA RA VSS VSS npn13G2 selft=0
+xqra_8 RA RA VSS VSS npn13G2 selft=0
+xqrb_1 RB RB VSS VSS npn13G2 selft=0
+xqrb_2 RB RB VSS VSS npn13G2 selft=0
+xqrb_3 RB RB VSS VSS npn13G2 selft=0
+xqrb_4 RB RB VSS VSS npn13G2 selft=0
+xqrb_5 RB RB VSS VSS npn13G2 selft=0
+xqrb_6 RB RB VSS VSS npn13G2 selft=0
+xqrb_7 RB RB VSS VSS npn13G2 selft=0
+xqrb_8 RB RB VSS VSS npn13G2 selft=0
 xcc2 C2 VSS cap_cmim w=36.5u l=36.5u   ; dominant pole of the A2 loop
 cwc2 C2 VSS 20f   ; est. wire load
 .ends dvbe_q2
@@ -95,6 +97,11 @@ xa1 VDD VSS c1 t OUTP ra1 rb1 VBP vbn base_driver sink_units=5 follower_units=4 
 xq2side VDD VSS VBP VBPC ICORR OUTN ra2 rb2 dvbe_q2
 xa2 VDD VSS ICORR OUTN OUTN ra2 rb2 VBP vbn base_driver sink_units=4 follower_units=4   ; 8 uA: OUTN takes the upward kick, the sink's direction
 
+* OUTPUT RESERVOIRS
+* The 4 pF sampling capacitor meets each output at every P1 start. 2 pF here holds
+* that step to a few mV, so the A1 and A2 loops recover within the phase.
+xcop OUTP VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
+xcon OUTN VSS cap_cmim w=36.5u l=36.5u   ; 2 pF
 cwp OUTP VSS 20f   ; est. wire load
 cwn OUTN VSS 20f   ; est. wire load
 .ends dvbe_core

@@ -4,14 +4,15 @@
 
 * DELTA-VBE CELL
 xq3 x3 x3 VSS VSS npn13G2   ; one unit
-xq4_1 x4 x3 e4 VSS npn13G2   ; eight units: NF VT ln 8 = 55 mV at 27 C, 2 uA through R1
-xq4_2 x4 x3 e4 VSS npn13G2
-xq4_3 x4 x3 e4 VSS npn13G2
-xq4_4 x4 x3 e4 VSS npn13G2
-xq4_5 x4 x3 e4 VSS npn13G2
-xq4_6 x4 x3 e4 VSS npn13G2
-xq4_7 x4 x3 e4 VSS npn13G2
-xq4_8 x4 x3 e4 VSS npn13G2
+* Units that dissipate under 1 uW run without self-heating.
+xq4_1 x4 x3 e4 VSS npn13G2 selft=0   ; eight units: NF VT ln 8 = 55 mV at 27 C, 2 uA through R1
+xq4_2 x4 x3 e4 VSS npn13G2 selft=0
+xq4_3 x4 x3 e4 VSS npn13G2 selft=0
+xq4_4 x4 x3 e4 VSS npn13G2 selft=0
+xq4_5 x4 x3 e4 VSS npn13G2 selft=0
+xq4_6 x4 x3 e4 VSS npn13G2 selft=0
+xq4_7 x4 x3 e4 VSS npn13G2 selft=0
+xq4_8 x4 x3 e4 VSS npn13G2 selft=0
 xr1_1 e4 r1m VSS rppd w=1u l=52.3u b=0   ; R1 = 2 units of R3
 xr1_2 r1m VSS VSS rppd w=1u l=52.3u b=0
 
@@ -47,7 +48,7 @@ xmpi3c IB3 VBPC si3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xmpx sx VBP VDD VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; quarter unit
 xmpxc yx VBPC sx VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnxc yx g34 xc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xqx xc nx VSS VSS npn13G2   ; VBE over R2 gives the CTAT half of the reference
+xqx xc nx VSS VSS npn13G2 selft=0   ; VBE over R2 gives the CTAT half of the reference
 xr2_1 nx r2_1 VSS rppd w=1u l=52.3u b=0   ; same rppd unit as R1 and R3, so the reference tracks them
 xr2_2 r2_1 r2_2 VSS rppd w=1u l=52.3u b=0
 xr2_3 r2_2 r2_3 VSS rppd w=1u l=52.3u b=0
@@ -98,30 +99,30 @@ xmpm2c nc VBPC sm2 VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xmpa sa VBP VDD VDD sg13_hv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u   ; two units
 xmpac na VBPC sa VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xqa na na VSS VSS npn13G2   ; translinear loop: ICORR = Ia Ib Ac / (Ic Ab)
-xqc_1 nc na ne VSS npn13G2
-xqc_2 nc na ne VSS npn13G2
-xqc_3 nc na ne VSS npn13G2
-xqc_4 nc na ne VSS npn13G2
+xqc_1 nc na ne VSS npn13G2 selft=0
+xqc_2 nc na ne VSS npn13G2 selft=0
+xqc_3 nc na ne VSS npn13G2 selft=0
+xqc_4 nc na ne VSS npn13G2 selft=0
 xmne ne nc VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; servoes the shared emitter so Qc carries the reference
 xmpb sb VBP VDD VDD sg13_hv_pmos w=1u l=7.52u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; about a quarter unit, L trims the ICORR level
 xmpbc nb VBPC sb VDD sg13_hv_pmos w=1u l=1.88u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xqb_1 nb nb ne VSS npn13G2
-xqb_2 nb nb ne VSS npn13G2
-xqb_3 nb nb ne VSS npn13G2
-xqb_4 nb nb ne VSS npn13G2
-xqb_5 nb nb ne VSS npn13G2
-xqb_6 nb nb ne VSS npn13G2
-xqb_7 nb nb ne VSS npn13G2
-xqb_8 nb nb ne VSS npn13G2
-xqb_9 nb nb ne VSS npn13G2
-xqb_10 nb nb ne VSS npn13G2
-xqb_11 nb nb ne VSS npn13G2
-xqb_12 nb nb ne VSS npn13G2
-xqb_13 nb nb ne VSS npn13G2
-xqb_14 nb nb ne VSS npn13G2
-xqb_15 nb nb ne VSS npn13G2
-xqb_16 nb nb ne VSS npn13G2
-xqd dc nb VSS VSS npn13G2
+xqb_1 nb nb ne VSS npn13G2 selft=0
+xqb_2 nb nb ne VSS npn13G2 selft=0
+xqb_3 nb nb ne VSS npn13G2 selft=0
+xqb_4 nb nb ne VSS npn13G2 selft=0
+xqb_5 nb nb ne VSS npn13G2 selft=0
+xqb_6 nb nb ne VSS npn13G2 selft=0
+xqb_7 nb nb ne VSS npn13G2 selft=0
+xqb_8 nb nb ne VSS npn13G2 selft=0
+xqb_9 nb nb ne VSS npn13G2 selft=0
+xqb_10 nb nb ne VSS npn13G2 selft=0
+xqb_11 nb nb ne VSS npn13G2 selft=0
+xqb_12 nb nb ne VSS npn13G2 selft=0
+xqb_13 nb nb ne VSS npn13G2 selft=0
+xqb_14 nb nb ne VSS npn13G2 selft=0
+xqb_15 nb nb ne VSS npn13G2 selft=0
+xqb_16 nb nb ne VSS npn13G2 selft=0
+xqd dc nb VSS VSS npn13G2 selft=0
 xmndc zd g34 dc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ICORR OUTPUT MIRROR

@@ -1,8 +1,8 @@
 * sd_modulator
-.subckt sd_modulator VDD VDDD VSS INP INN REFP REFN CLK RST BS IB1 IB2 IB3
+.subckt sd_modulator VDD VDDD VSS INP INN REFP REFN CLK RST CHOP BS IB1 IB2 IB3
 
 * CLOCK AND DECISION
-xclock VDD VDDD VSS CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB LAT RSTH RSTHB clock_gen
+xclock VDD VDDD VSS CLK RST P1 P1B P1D P1DB P2 P2B P2D P2DB LAT RSTH RSTHB CHOP CHOPH CHOPHB clock_gen
 xdecide VDD VSS O2P O2N LAT Q QB comparator
 
 * COMMON-MODE REFERENCE
@@ -15,7 +15,7 @@ xdacp VDD VSS P2D Q DACP sd_and
 xdacn VDD VSS P2D QB DACN sd_and
 
 * FIRST INTEGRATOR
-xint1 VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB sd_first_integrator
+xint1 VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB CHOPH CHOPHB sd_first_integrator
 
 * SECOND INTEGRATOR
 * Cin2 = Cint2 = 2 units and Cref2 = 1 unit, for an input gain of 1 and a DAC
@@ -88,7 +88,7 @@ cwbs BS VSS 20f
 * common mode cancels. Cin = 16 Cref keeps x = 8 VOUT/VREF. The reference
 * capacitors have their own top-plate switches, so a DAC step never reaches a
 * plate that is connected to the core. Cint1 = 4 Cref, all from one 0.25 pF unit.
-.subckt sd_first_integrator VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB
+.subckt sd_first_integrator VDD VSS INP INN REFP REFN VCM IB1 O1P O1N P1 P1B P1D P2 P2B P2D DACP DACN RSTH RSTHB CHOPH CHOPHB
 * capacitors
 xin1p A1P B1P cap_cmim w=12.87u l=12.87u m=16 $ 0.25 pF unit, perimeter included in the ratios
 xin1n A1N B1N cap_cmim w=12.87u l=12.87u m=16
@@ -116,8 +116,16 @@ xsb1n B1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch
 xsc1p C1P VCM S1P VDD VSS P1 P1B P2 P2B sd_plate_switch_small
 xsc1n C1N VCM S1N VDD VSS P1 P1B P2 P2B sd_plate_switch_small
 
-* amplifier, side P sums into its inverting input
-xota1 VDD VSS S1N S1P O1P O1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
+* amplifier, side P sums into its inverting input when CHOPH is low
+xota1 VDD VSS G1P G1N D1P D1N IB1 VCM P1 P1B P2 P2B integrator_ota mult=2
+
+* choppers
+* The inputs and outputs are swapped together, so the offset changes sign and
+* the integrator does not. The common-mode feedback senses D1P and D1N, ahead
+* of the output chopper, and a swap leaves their sum unchanged.
+xchopin S1N S1P G1P G1N VDD VSS STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB sd_chopper
+xchopout D1P D1N O1P O1N VDD VSS STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper
+xchopctl VDD VSS P1 CHOPH CHOPHB STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper_control
 
 * reset
 xrs1p O1P S1P VDD VSS RSTH RSTHB sd_transmission_gate
@@ -134,9 +142,81 @@ cwc1p C1P VSS 10f
 cwc1n C1N VSS 10f
 cws1p S1P VSS 30f
 cws1n S1N VSS 30f
+cwg1p G1P VSS 10f
+cwg1n G1N VSS 10f
+cwd1p D1P VSS 10f
+cwd1n D1N VSS 10f
 cwo1p O1P VSS 40f
 cwo1n O1N VSS 40f
 .ends sd_first_integrator
+
+* CHOPPER SWITCHES
+* XP joins YP and XN joins YN while STRAIGHT is high, and the pairs cross while
+* CROSSED is high. The four switches are alike, so the channel charge that the
+* opening pair leaves on the summing nodes is taken back by the closing pair,
+* and only their mismatch remains.
+.subckt sd_chopper XP XN YP YN VDD VSS STRAIGHT STRAIGHTB CROSSED CROSSEDB
+xnsp XP STRAIGHT YP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u $ 1.3 to 3.7 kohm, small because every fF on the amplifier's nodes slows its P2 slewing
+xpsp XP STRAIGHTB YP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xnsn XN STRAIGHT YN VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xpsn XN STRAIGHTB YN VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xncp XP CROSSED YN VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xpcp XP CROSSEDB YN VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+xncn XN CROSSED YP VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+xpcn XN CROSSEDB YP VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+.ends sd_chopper
+
+* CHOPPER CONTROL
+* Two AOI gates form a latch that is set or cleared only while P1 is high, when
+* the summing nodes are isolated. A CHOPH edge that arrives during P2 therefore
+* waits for the next P1 rather than landing in a transfer. Each side waits for
+* the other's last gate line to fall, so the old switches open before the new
+* ones close and the summing nodes are never joined. The input chopper's lines
+* come first in each chain: its switches must open while the output chopper
+* still holds both O1 nodes alike, or their charge splits unevenly.
+.subckt sd_chopper_control VDD VSS P1 CHOPH CHOPHB STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB
+* straight side
+xsna1 straight_aoi P1 straight_down VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ minimum logic
+xsna2 straight_down CHOPH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsnb straight_aoi CROSSED_OUT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xspb straight_up CROSSED_OUT VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xspa1 straight_aoi P1 straight_up VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xspa2 straight_aoi CHOPH straight_up VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xsi1n STRAIGHT_INB straight_aoi VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ 30 fF of switch gates in a few ns
+xsi1p STRAIGHT_INB straight_aoi VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xsi2n STRAIGHT_IN STRAIGHT_INB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsi2p STRAIGHT_IN STRAIGHT_INB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xsi3n STRAIGHT_OUTB STRAIGHT_IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsi3p STRAIGHT_OUTB STRAIGHT_IN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xsi4n STRAIGHT_OUT STRAIGHT_OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xsi4p STRAIGHT_OUT STRAIGHT_OUTB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+
+* crossed side
+xcna1 crossed_aoi P1 crossed_down VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xcna2 crossed_down CHOPHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xcnb crossed_aoi STRAIGHT_OUT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xcpb crossed_up STRAIGHT_OUT VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xcpa1 crossed_aoi P1 crossed_up VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xcpa2 crossed_aoi CHOPHB crossed_up VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xci1n CROSSED_INB crossed_aoi VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xci1p CROSSED_INB crossed_aoi VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xci2n CROSSED_IN CROSSED_INB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xci2p CROSSED_IN CROSSED_INB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xci3n CROSSED_OUTB CROSSED_IN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xci3p CROSSED_OUTB CROSSED_IN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+xci4n CROSSED_OUT CROSSED_OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+xci4p CROSSED_OUT CROSSED_OUTB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=4.4u pd=4.4u
+
+* est. wire load
+cwstraightinb STRAIGHT_INB VSS 10f
+cwstraightin STRAIGHT_IN VSS 10f
+cwcrossedinb CROSSED_INB VSS 10f
+cwcrossedin CROSSED_IN VSS 10f
+cwstraightoutb STRAIGHT_OUTB VSS 10f
+cwstraightout STRAIGHT_OUT VSS 10f
+cwcrossedoutb CROSSED_OUTB VSS 10f
+cwcrossedout CROSSED_OUT VSS 10f
+.ends sd_chopper_control
 
 * CMOS SWITCH
 .subckt sd_transmission_gate A B VDD VSS ON OFF

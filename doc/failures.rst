@@ -53,6 +53,34 @@ Replica junctions stalled the whole-chain transient
    about 17 mK in A1's replicas at 2 µA, a PTAT shift of about 30 µV in A1's
    offset that the fixed map takes up, and under 1 mK in A2's at 0.25 µA.
 
+Nonlinearity spreads far under mismatch
+   The first fixed-seed mismatch run of the linearity bench (10 samples at
+   tt, ``signoff sim signoff/pautherm.toml linearity --samples 10``,
+   schematic) put 7 of its 20 extremes outside ±75 mK, worst -224.7 mK, and
+   the untrimmed reading at 27 C spread by 10.5 C rms. The kit draws each
+   npn13G2 instance's emitter area from a 10 % Gaussian whatever its size,
+   so only separate instances average. ICORR comes from a translinear loop
+   whose Qa and Qd are single instances, Qc four and Qb sixteen, which
+   gives ICORR about 15 % rms (188 to 325 nA against 217.5 nA in the run).
+   ICORR cancels about 1 K of NF and Early curvature, so each percent of
+   ICORR moves the nonlinearity by 5 to 8 mK. Q1, a single instance
+   against eight Q2 units, sets the untrimmed spread, which the trim
+   removes.
+
+   Attempt 2 gave Qa and Qd eight instances each. V(ne) then fell to about
+   8 mV, xmne left saturation, and the nominal core read +508 mK. Attempt 3
+   kept the Qa to Qc and Qb to Qd density ratios with 8, 32, 64 and 8
+   instances, halved Ib, and made every PMOS of the ICORR path four times
+   larger at the same W/L. The spread of ICORR fell to about 7 % rms and
+   that of the maximum residual to about ±60 mK, but the nominal ICORR
+   moved by 3 to 5 % with a new temperature shape, the nominal core read
+   -42/+171 mK, and one sample's operating point failed. It also adds 90
+   instances to every transient. The committed design is the first one,
+   and the nonlinearity_mismatch row stays on the pending list. A
+   correction whose level does not rest on single-instance junctions
+   (about 64 instances per translinear device, or a different squarer) is
+   the open design step.
+
 Clocking and comparator
 -----------------------
 
@@ -87,6 +115,27 @@ Clock generator current
    current beyond the loads, 1.5 µA of it in each feedback inverter driven by
    the slow RC edge. The drivers are now 2.5/6 µm with 0.8/2 µm pre-drivers, and
    the feedback inverters are 2 µm long.
+
+Clock generator current read from 0.5 pF loads
+   The 18.3 µA of the clock generator came from the clocking deck's 0.5 pF
+   on every phase line. The counted switch gates are 10 to 52 fF a line, and
+   on those the old drivers drew 5.5 µA at tt. The drivers are now sized for
+   the counted gates plus 40 fF of wire, with long-channel output stages
+   that keep the edges near 2 ns, and the block draws 5.16 µA at tt, 3.76 µA
+   at slow_cold and 5.95 µA at fast_hot (clocking deck, schematic). The
+   chain therefore saves about 0.4 µA, not the 11 µA that the 90 µA target
+   counted on.
+
+Step capped at 0.1 ns in the clocking deck
+   ``tran 0.1n`` made every clocking run about 64,000 steps and hid the
+   effect of the edges on the step count. The deck now uses the conversion
+   deck's 10 ns step limit, and its figures agree within 0.03 ns.
+
+Minimum-size drivers too fast
+   The first resize at L = 0.45 µm gave 0.65 to 1.06 ns edges, 2.3 ns from P1
+   to P1D and gaps 0.5 ns short at tt and fast_hot. Long-channel output
+   stages, wider PMOS and one more segment in each delay resistor restored
+   the gaps.
 
 Integrators and modulator
 -------------------------
@@ -250,6 +299,32 @@ Integrator 1 settles slower with 4 pF input capacitors
    input error, x(1 - x) times that difference. The conversion runs at tt and
    fast_hot agree with the linearity runs within 0.2 °C, so this is kept and
    watched.
+
+Sampling kick outside 18 µV
+   With the runs' replica junctions on selft = 0, the kick deck read +78.1 µV
+   at slow_cold (``signoff sim signoff/pautherm.toml sampling_kick --corner
+   slow_cold``, schematic). Its waveform shows a step of +32 mV on OUTN and
+   +6 mV on OUTP at each P1 start, C2 pulled 13 mV low, and a recovery with
+   a time constant of about 66 ns that leaves about 20 µV at the P1 end.
+   OUTN also sits 18 µV below the core at rest through P2, because the
+   exponential collector current during the upward step raises the average
+   current that A2's loop balances. The printed error is the difference of
+   the two outputs' residues, so it changes sign with small changes:
+
+   - collector capacitors halved (1 pF): +66.7 µV at slow_cold
+   - A2's sink doubled to 16 µA: -74.1 µV
+   - 2 pF from OUTN to ground alone: -198 µV
+   - 4 pF from each output to ground: -34.7 µV
+   - 2 pF from each output to ground: +20.4, +11.9 and +23.4 µV at tt,
+     slow_cold and fast_hot, the same with the phase lines fed through
+     6.5 kΩ as the resized clock drivers give
+
+   The last is kept, because it cuts the worst corner from 78 to 23 µV
+   (0.13 °C) and leaves the A1 and A2 margins at 87.9 degrees or more at
+   fast_hot and slow_cold (stability deck, the two corners run). The
+   sampling_kick row stays on the pending list with that figure. A
+   symmetric recovery needs the two outputs' residues to match by design,
+   not by a capacitor value.
 
 Timestep too small at slow_cold
    The slow_cold conversion run stopped at 40.5 µs, just after a P1 end,

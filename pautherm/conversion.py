@@ -86,14 +86,16 @@ def measure(table, true_temperature, vddd, coefficients=None):
     final_x = INPUT_RATIO * final / VREF
     band = SETTLE_BAND_C / abs(reading.slope(final_x, coefficients)) * VREF / INPUT_RATIO
 
+    settle = settle_time(edges, vout, final, band)
     return {
         "error_c": reading_c - true_temperature,
         "reading_c": reading_c,
         "modulator_x": x,
         "ones": int(bits.sum()),
-        "settle_us": settle_time(edges, vout, final, band) * 1e6,
-        "vout_final_mv": final * 1e3,
+        "settle_us": settle * 1e6,
         "release_us": release * 1e6,
+        "release_margin_us": (release - settle) * 1e6,
+        "vout_final_mv": final * 1e3,
     }
 
 

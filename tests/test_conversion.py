@@ -156,3 +156,11 @@ def test_table_with_a_text_value_fails(tmp_path):
     path.write_text(" time clk\n 0 0\n 1 nan\n")
     with pytest.raises(WaveformError):
         read_table(path, ["clk"])
+
+
+def test_release_margin_is_release_minus_settling(tmp_path):
+    tau = 10e-6
+    path = write_table(tmp_path / "t.txt", loop.decisions(0.4, 128), vout=lambda t: 0.06 + 5e-3 * np.exp(-t / tau))
+    figures = conversion.measure(path, 100.0, VDDD, LINEAR_MAP)
+    assert figures["release_margin_us"] == pytest.approx(figures["release_us"] - figures["settle_us"])
+    assert figures["release_margin_us"] < 0

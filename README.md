@@ -26,12 +26,12 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 |---|---|---|
 | ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR by a translinear square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
 | base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
-| dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, ICORR into C2 |
+| dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
 | comparator | design/comparator.sp | StrongARM latch with PMOS input pair and a NAND SR latch |
-| clock_gen | design/clock_gen.sp | Level shifters for CLK and RST (VDDD to VDD), NOR non-overlap pair with RC-delayed feedback, delayed phases for bottom-plate sampling, switch drivers, comparator clock |
+| clock_gen | design/clock_gen.sp | Level shifters for CLK, RST and CHOP (VDDD to VDD), NOR non-overlap pair with RC-delayed feedback, delayed phases for bottom-plate sampling, switch drivers, comparator clock |
 | vcm_buffer | design/vcm_buffer.sp | PMOS half-supply divider and a unity-gain PMOS-input amplifier with a 3.5 pF holding capacitor, for the top-plate and common-mode level VCM |
-| sd_modulator | design/sd_modulator.sp | Two delaying SC integrators with feedback to both. The first samples each core output on its own 4 pF capacitor and shorts the two bottom plates in the transfer phase, which rejects the input common mode, and its reference capacitors have their own top-plate switches. 1-bit reference DAC, integrator reset, BS buffer on VDDD |
+| sd_modulator | design/sd_modulator.sp | Two delaying SC integrators with feedback to both. The first samples each core output on its own 4 pF capacitor and shorts the two bottom plates in the transfer phase, which rejects the input common mode, and its reference capacitors have their own top-plate switches. Its amplifier is chopped inside the loop by CMOS switches at its inputs and outputs, with CHOP retimed into P1. 1-bit reference DAC, integrator reset, BS buffer on VDDD |
 | pautherm | design/pautherm.sp | Top level: ptat_bias, dvbe_core, sd_modulator |
 
 ## Ports of the top level
@@ -43,6 +43,7 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 | REFP, REFN | input | 1.2 V, 0 V | modulator reference, from the host |
 | CLK | input | VDDD | 1 MHz modulator clock |
 | RST | input | VDDD | high resets both integrators; a conversion starts on its release |
+| CHOP | input | VDDD | swaps the first integrator's amplifier inputs and outputs; + - - + over a conversion |
 | BS | output | VDDD | bitstream, valid at the rising edge of CLK |
 
 ## Conversion timing and reading
@@ -53,6 +54,13 @@ decides at every falling edge of CLK, and the second integrator's state that it 
 settled in the preceding low phase. The first decision of a conversion, d[0], is made at
 the first falling edge after RST falls, and BS shows it at the rising edge that follows.
 The decimator samples BS at that edge and at the N - 1 rising edges after it.
+
+CHOP must change just after a CLK rising edge, like RST. It goes high after decision
+N/4 and low after decision 3N/4, at the rising edges that follow those decisions, so the
+first integrator's amplifier offset enters the reading with the signs + - - +. The
+modulator retimes CHOP into P1, when the summing nodes are isolated. The conversion bench
+releases RST at 25 µs, after the core has settled at every corner, and drives CHOP from
+a bench source through 50 Ω.
 
 The modulator input is x = 8·VOUT/VREF, with VREF = REFP - REFN. A conversion of N
 decisions reads
@@ -100,23 +108,10 @@ From `signoff run signoff/pautherm.toml of commit 1c7f109 in .ci/run on a clean 
 
 <!-- end of results -->
 
-One power-up and conversion transient of the whole chain (151 µs of circuit time) took
-56.3 minutes of CPU on one thread at tt, with 166,600 time points, of which 47,697 were
-rejected, in the named run. That is about 1,100 points per clock period, against the
-plan's 5 minutes for the whole run; the first cut took 36.8 minutes with about 830. The
-step profile of the first cut put the steps in the 15 to 25 ns after each CLK edge, in
-the clock generator's chain of about a dozen gate and RC transitions. This version was
-not profiled again. Looser tolerances (reltol = 1e-3, chgtol of 1e-13 or more, trtol of
-15 or more) stalled the self-heating npn13G2 model in the core during the supply ramp in
-the first cut, so the bench keeps reltol = 1e-4. The deck ends with `rusage all`, so each
-run's log gives its CPU time and time points. The whole sign-off run, with the three
-conversion runs side by side, took 3438 s on 8 cores.
+CPU time of the simulator, bench by bench, from the run logs' `rusage all`:
 
-In the same run the 128-cycle conversion reads -0.18 °C at tt and -0.17 °C at fast_hot, and VOUT at the
-P1 ends settles at 15.5 and 12.5 µs, before RST is released at 20 µs. At slow_cold the
-transient stops at 40.5 µs with "Timestep too small" in the self-heating model of a Q2
-unit, so the conversion and startup rows have no value there and stay on the pending
-list (doc/failures.rst).
+<!-- cpu: generated by python3 -m pautherm.cpu, do not edit by hand -->
+<!-- end of cpu -->
 
 ## Use
 
