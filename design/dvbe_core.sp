@@ -7,7 +7,10 @@ xm1 s1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   
 xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: holds the 1:1:1 ratio against C1 moving with temperature
 xm3 s3 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same unit as M1, the whole current goes through R3
 xm3c T VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xq1 C1 B1 VSS VSS npn13G2   ; one unit against eight in Q2: density ratio 8, 2.5 uW keeps self-heating
+* The kit's self-heating model stalls the whole-chain transient in Q1 ("timestep too
+* small" at 3 us under mismatch and at 27.5 us at slow_cold), so Q1 runs with selft=0
+* and its warming at 27 C (2.4 uW at about 11.3 K/mW) is entered as dtemp.
+xq1 C1 B1 VSS VSS npn13G2 selft=0 dtemp=0.027   ; one unit against eight in Q2: density ratio 8
 * Seven idle units give C1 the same collector-substrate leakage as the eight Q2 units.
 * They carry no current, so self-heating is off.
 xqdummy_1 C1 VSS VSS VSS npn13G2 selft=0

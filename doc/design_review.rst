@@ -132,7 +132,9 @@ Review of the first whole chain
 -------------------------------
 
 The first whole-chain netlists and waveforms were read again and their decks
-rerun. The finding below changed the modulator input.
+rerun (V1 to V5), and a second review of the revised plan worked cases by
+hand (T1 to T7). Each finding is entered with the run that covers it. Figures
+are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +155,100 @@ rerun. The finding below changed the modulator input.
      - serious
      - Each input capacitor samples its own output and the bottom plates
        are shorted in P2 (Cin = 16 Cref, 4 pF), the reference capacitors
-       have their own top-plate switches, VCM comes from vcm_buffer, and
-       the A1 and A2 followers and sinks run at 8 µA at the replica's
-       density.
-     - benches/sampling_kick.sp at every corner (+22.5, +59.3 and +7.9 µV
-       at tt, slow_cold and fast_hot, not yet within 18 µV); conversion rows
-       (-0.18 °C at tt, -0.17 °C at fast_hot)
+       have their own top-plate switches, VCM comes from vcm_buffer, the A1
+       and A2 followers and sinks run at 8 µA at the replica's density, and
+       2 pF on each core output holds the sampling step to a few mV.
+     - sampling_kick row of the project's own (±18 µV; +20.4, +11.9 and
+       +23.4 µV at tt, slow_cold and fast_hot, pending); conversion and
+       startup rows
+   * - V2
+     - Run time. One whole-chain transient took 36.8 CPU minutes, and with
+       the model's runs a 2-core machine would pass CI's 120-minute limit.
+     - serious
+     - A profile of this version (50 µs at tt, 53,234 time points, 1150 s)
+       puts about 800 accepted points in each 1 µs period: about 180 in the
+       8 ns after each CLK edge, about 115 at the delayed phases 16 to 24 ns
+       later, and about 90 from the 10 ns step limit. Devices under 1 µW
+       run with selft = 0. Looser tolerances (reltol 1e-3 or 3e-4, trtol 25)
+       stop the transient at the supply ramp in an npn13G2, with or without
+       self-heating, a 50 ns step limit stops it in Q1's self-heating model
+       at 26 µs, and clock edges slowed from 0.23 to 2 ns save 1 to 2 % of
+       the points. RST is released at 25 µs, after the slowest settling,
+       and the post script prints release_us and release_margin_us.
+     - README CPU table; the 12-minute target is not met (pending rows
+       cpu_conversion and ci_time)
+   * - V3
+     - LVS. The replica junctions were npn13G2_5t, which will not match a
+       drawn npn13G2.
+     - moderate
+     - The replicas are npn13G2 with selft = 0.
+     - LVS of the drawn core, with the core layout (pending part
+       core_layout)
+   * - V4
+     - Supply current. The 90 µA design target leaves little room.
+     - moderate
+     - The clock drivers are sized for the counted switch gates (10 to
+       52 fF a line plus 40 fF of wire). The 18.3 µA came from the clocking
+       deck's 0.5 pF loads; on the real loads the old drivers drew 5.5 µA
+       and the new ones draw 5.16 µA at tt, so the target is not reached.
+     - supply_current (limit 100 µA met); the 90 µA target is the pending
+       row supply_design_target
+   * - V5
+     - Fresh machine. ``make check`` failed without pytest.
+     - moderate
+     - The Makefile builds build/venv with pytest on its first run.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - T1
+     - Integrator offset at full weight, about 7 °C per sigma before trim.
+     - serious
+     - The first integrator's amplifier is chopped inside its loop by CMOS
+       switches at its inputs and outputs, with CHOP level-shifted in
+       clock_gen and retimed into P1, in the pattern + - - +. With about
+       6 mV injected, the mean step of the two states is within 0.01 µV of
+       the offset-free step at tt and fast_hot and 1.07 µV at slow_cold
+       (chopper deck). Each toggle flips the summing nodes' offset while
+       their charge holds, which leaves about 33 mK per sigma of offset at
+       N = 128 and 4 mK at N = 1000 for the model to carry.
+     - chopper_residual row of the project's own; one conversion at tt with
+       fixed mismatch seeds, with and without chopping (README); the model's
+       untrimmed spread waits for the model
+   * - T2
+     - Trim noise taken at 1σ.
+     - serious
+     - Each trim point averages four 1000-cycle readings with the sample's
+       own noise.
+     - the model's trimmed_error_c (pending part model)
+   * - T3
+     - Resolution budget counted two core samples per cycle.
+     - serious
+     - The model folds the full-band .noise integral once per cycle.
+     - the model's resolution_mk (pending part model)
+   * - T4
+     - CPU, and RST released at 20 µs before the core had settled.
+     - serious
+     - As V2. RST falls at 25.02 µs, and the conversion bench prints
+       release_us and release_margin_us beside settle_us.
+     - conversion settle_us and release_margin_us; README CPU table
+   * - T5
+     - The kick repair was shown only at 2 pF with ideal VCM and no DAC
+       activity.
+     - moderate
+     - The kick deck uses 4 pF, the real vcm_buffer and first integrator,
+       a d = 1, 0, 0 pattern, phase lines through 6.5 kΩ as the clock
+       drivers give, and judges P1 ends only.
+     - sampling_kick row (pending, as V1)
+   * - T6
+     - Supply current with 6× followers and an 18.3 µA clock generator.
+     - moderate
+     - As V4. The followers stay at 4× (8 µA).
+     - supply_current
+   * - T7
+     - vcm_buffer's loop had no stability figure, and the decimator's timing
+       was not in the run.
+     - moderate
+     - The stability bench loads one buffer with the P1 network (about
+       10 pF) and one with the P2 network, and opens each loop with the
+       same probes as A1 and A2. The margins are 88.7 to 90.2 degrees at
+       the three corners. The decimator in the run waits for the decimator.
+     - vcm_buffer_stability row of the project's own; the decimator part
+       is pending

@@ -177,6 +177,41 @@ Timestep too small at REFP
    through 50 Ω alone. 2 pF of pad capacitance on REFP and REFN cured it in
    that bench. The conversion bench at tt ran without it.
 
+Chopper residual hidden by the amplifier's finite gain
+   In the first chopper deck O1 drifted about 300 mV up with CHOP low and
+   back down with CHOP high, so the two states ran at different O1 levels
+   and their mean sat 50 µV of VOUT off the offset-free step with 10 mV
+   injected. The deck now resets before each state, so both drifts start
+   together and mirror each other. Runs that started 12 µs after power-up
+   also read steps up to 13 % low at slow_cold, because ptat_bias was still
+   settling; they now start at 21 µs.
+
+Chopper toggle error proportional to O1
+   With both choppers on shared gate lines, a toggle at O1 = -0.39 V left
+   -0.39 mV on O1, because the output switches released O1P and O1N at
+   different instants and the input switches' charge split unevenly. The
+   input chopper now comes first in each gate chain, and the toggle error
+   is 0.04 mV, the jump of the small systematic offset.
+
+Chopper switch capacitance slows P2 settling
+   4u/8u output switches raised the first integrator's settling error at
+   560 ns from 5358 to 6766 ppm at tt, because the amplifier slews and every
+   femtofarad on its nodes counts. 2u/4u switches give 6008 ppm (scratch
+   stability deck with the switches). The committed stability bench does
+   not yet carry the chopper switches in the first integrator's loops; in
+   the scratch deck the margins stayed at 86 degrees or more at tt and
+   slow_cold, and its fast_hot operating point was not found within 10
+   minutes.
+
+VCM buffer deck
+   The stability deck first failed with an unknown vcm_buffer_amplifier,
+   because signoff supplies only the cells a deck names; the deck includes
+   design/vcm_buffer.sp itself. Driving the VCM probes in two more AC runs
+   took slow_cold past the deck's 10 minutes, so they share the A1 and A2
+   runs, and the bench has 15 minutes. The deck's P1 integrator amplifiers
+   also shared the net ib3 with ptat_bias's IB3 and ran at 3.57 µA; their
+   bias nodes are renamed.
+
 Whole chain
 -----------
 
