@@ -158,9 +158,10 @@ are from the schematic.
        have their own top-plate switches, VCM comes from vcm_buffer, the A1
        and A2 followers and sinks run at 8 µA at the replica's density, and
        2 pF on each core output holds the sampling step to a few mV.
-     - sampling_kick row of the project's own (±18 µV; +20.4, +11.9 and
-       +23.4 µV at tt, slow_cold and fast_hot, pending); conversion and
-       startup rows
+     - sampling_kick row of the project's own (±18 µV; -3.0, -5.9 and
+       -6.0 µV at tt, slow_cold and fast_hot in the sign-off run of fd561dc,
+       with Q1 at a fixed temperature rise); conversion rows (-0.27, -0.27
+       and -0.55 °C) and startup (11.5 µs at every corner)
    * - V2
      - Run time. One whole-chain transient took 36.8 CPU minutes, and with
        the model's runs a 2-core machine would pass CI's 120-minute limit.
@@ -209,9 +210,10 @@ are from the schematic.
        (chopper deck). Each toggle flips the summing nodes' offset while
        their charge holds, which leaves about 33 mK per sigma of offset at
        N = 128 and 4 mK at N = 1000 for the model to carry.
-     - chopper_residual row of the project's own; one conversion at tt with
-       fixed mismatch seeds, with and without chopping (README); the model's
-       untrimmed spread waits for the model
+     - chopper_residual row of the project's own (1.07 µV worst); one
+       conversion at tt with a fixed mismatch seed, with and without
+       chopping (doc/failures.rst); the model's untrimmed spread waits for
+       the model
    * - T2
      - Trim noise taken at 1σ.
      - serious
@@ -228,7 +230,8 @@ are from the schematic.
      - serious
      - As V2. RST falls at 25.02 µs, and the conversion bench prints
        release_us and release_margin_us beside settle_us.
-     - conversion settle_us and release_margin_us; README CPU table
+     - conversion settle_us (11.5 µs) and release_margin_us (13.5 µs at
+       every corner); README CPU table
    * - T5
      - The kick repair was shown only at 2 pF with ideal VCM and no DAC
        activity.
@@ -236,7 +239,7 @@ are from the schematic.
      - The kick deck uses 4 pF, the real vcm_buffer and first integrator,
        a d = 1, 0, 0 pattern, phase lines through 6.5 kΩ as the clock
        drivers give, and judges P1 ends only.
-     - sampling_kick row (pending, as V1)
+     - sampling_kick row (as V1)
    * - T6
      - Supply current with 6× followers and an 18.3 µA clock generator.
      - moderate

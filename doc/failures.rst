@@ -356,18 +356,65 @@ Sampling kick outside 18 µV
 
    The last is kept, because it cuts the worst corner from 78 to 23 µV
    (0.13 °C) and leaves the A1 and A2 margins at 87.9 degrees or more at
-   fast_hot and slow_cold (stability deck, the two corners run). The
-   sampling_kick row stays on the pending list with that figure. A
-   symmetric recovery needs the two outputs' residues to match by design,
-   not by a capacitor value.
+   fast_hot and slow_cold (stability deck, the two corners run).
+
+   Once Q1 ran with selft = 0 and a fixed temperature rise (next note), the
+   sign-off run of fd561dc read -3.0, -5.9 and -6.0 µV at tt, slow_cold and
+   fast_hot, inside the 18 µV. Most of the residue above therefore came
+   from the self-heating model's response in Q1 to the kick, which the runs
+   no longer include. Whether Q1's real thermal response to a 30 ns kick is
+   that large has not been checked against the kit's thermal capacitance;
+   until it is, the kick figure holds for a Q1 at a fixed temperature.
 
 Timestep too small at slow_cold
    The slow_cold conversion run stopped at 40.5 µs, just after a P1 end,
-   with "Timestep too small" in the self-heating model of one Q2 unit. Up
-   to then VOUT at every P1 end had settled at 40.630 mV, 16 µV from the
-   core at rest. Each Q2 unit dissipates about 0.2 µW, so its self-heating
-   is about 2 mK. The fix is to run the devices that dissipate under 1 µW
-   (the Q2 units, the idle units on C1, the translinear loop) with
-   selft = 0, with that reason beside them, and to run the slow_cold
-   conversion again. It is not built yet, so the conversion and startup
-   rows stay on the pending list at that corner.
+   with "Timestep too small" in the self-heating model of one Q2 unit. The
+   devices that dissipate under 1 µW (the Q2 units, the idle units on C1,
+   Q4, QX, Qc, Qb, Qd) now run with selft = 0, and the replica junctions
+   are npn13G2 with selft = 0. A 50 µs profile run then passed the point at
+   both tt and slow_cold. The stall moved to the devices that kept their
+   self-heating: Q1 at 27.5 µs in the slow_cold run of the sign-off, Q1 at
+   3 µs in fixed-seed mismatch samples of the conversion, Q1 at 26 µs with a
+   50 ns step limit, and Qa at 3 µs in a mismatch sample once Q1 ran
+   without it. Each time the model first printed "The temperature limiting
+   function received NaN". Q1 now runs with selft = 0 and its warming at
+   27 C (2.4 µW at about 11.3 K/mW, 27 mK) as dtemp, which moved the worst
+   nonlinearity over the three corners from 22.5 to 25.2 mK. Running Q3
+   and Qa the same way made the linearity bench's operating point fail at
+   tt and 3.6 V and in one mismatch sample, so they keep the model's
+   self-heating, and a Qa stall remains possible under mismatch.
+Whole-chain transient over its CPU target
+   One conversion transient takes about 56 CPU minutes at tt against a
+   12-minute target. A 50 µs profile at tt (53,234 time points, 1150 s,
+   3,372 circuit equations, 3.6 Newton iterations a point, three quarters
+   of the time in device evaluation) put about 800 accepted points in each
+   1 µs period: about 180 in the 8 ns after each CLK edge, about 115 at the
+   delayed phases 16 to 24 ns later, and about 90 from the 10 ns step limit.
+   Four cuts were tried, each on a 30 to 40 µs run at tt:
+
+   - reltol 1e-3, and 3e-4: "Timestep too small" at 2.1 µs and 9 µs of the
+     supply ramp in an npn13G2, also with selft = 0 on every npn13G2
+   - trtol 25: the same stall in Q1 at 6 µs
+   - a 50 ns step limit: Q1 stalled at 26 µs with its self-heating, and
+     with selft = 0 on Q1 the run went through with 7 % fewer points
+   - tolerances loosened after the supply ramp by ``stop`` and ``resume``:
+     ngspice did not continue past the stop
+
+   Clock edges slowed from 0.23 to 2 ns by the resized drivers cut 1 to 2 %
+   of the points in the modulator deck. The bench keeps reltol = 1e-4 and
+   the 10 ns step limit. The cost sits in the switching events of the
+   clock generator, the switches and the comparator, whose count per period
+   is set by the circuit, and in the device count (the chopper added 44
+   MOS devices).
+
+Amplifier offset before the chopper
+   One conversion at tt with the fixed mismatch seed 2 (a scratch copy of
+   the project with a conversion row of two samples, ``signoff sim
+   signoff/pautherm.toml conversion --corner tt --samples 2``, schematic)
+   read -15.84 °C (x = 0.330125) with CHOP held low and -0.27 °C
+   (x = 0.34825) with CHOP toggled + - - +. The core's VOUT in that sample
+   settled at 52.353 mV against 52.282 mV without mismatch, about +0.4 °C,
+   so the 15.6 °C between the two readings is the first integrator's
+   amplifier offset, about -2.7 mV at the summing nodes, which the chopper
+   removes. Sample 1 of the same runs stopped at 3 µs in Qa's self-heating
+   model, and the runs without mismatch were stopped to free the machine.

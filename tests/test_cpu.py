@@ -2,9 +2,9 @@ import pytest
 
 from pautherm import cpu
 
-RUSAGE = """Total elapsed time (seconds) = 61.5
+RUSAGE = """Total elapsed time (seconds) = {seconds}
 Transient timepoints = 1234
-Total analysis time (seconds) = {seconds}
+Total analysis time (seconds) = 1.5
 """
 
 

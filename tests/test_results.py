@@ -36,6 +36,15 @@ def test_descriptions_are_mapped_to_row_names(tmp_path):
     assert "| Error of one conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met | schematic |" in readme.read_text()
 
 
+def test_own_rows_are_mapped_from_the_configuration(tmp_path):
+    readme = setup(tmp_path, table=TABLE.replace("| conversion |", "| Error of one conversion |"))
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "conversion"\nabout = "Error of one conversion"\n')
+    arguments = ["--readme", str(readme), "--limits", "", "--config", str(config)]
+    assert results.main([str(tmp_path), "--run", "X", *arguments]) == 0
+    assert "| Error of one conversion | -2 .. 2 | 0.4 | C | tt | 0.1 | 0.4 | met | schematic |" in readme.read_text()
+
+
 def test_garbled_limits_fail(tmp_path):
     readme = setup(tmp_path)
     limits = tmp_path / "limits.toml"
