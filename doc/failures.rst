@@ -75,11 +75,79 @@ Nonlinearity spreads far under mismatch
    that of the maximum residual to about ±60 mK, but the nominal ICORR
    moved by 3 to 5 % with a new temperature shape, the nominal core read
    -42/+171 mK, and one sample's operating point failed. It also adds 90
-   instances to every transient. The committed design is the first one,
-   and the nonlinearity_mismatch row stays on the pending list. A
-   correction whose level does not rest on single-instance junctions
-   (about 64 instances per translinear device, or a different squarer) is
-   the open design step.
+   instances to every transient.
+
+   Attempt 4 replaced the BJT loop by a weak-inversion NMOS translinear
+   loop (Ma, Mc, Mb, Md of 160 to 520 µm² each, gates shared in pairs, so
+   the slope factor drops out) fed by long PMOS sources. The kit's MOS
+   mismatch falls as 1/sqrt(m W L), so m copies average there, unlike the
+   npn13G2's per-instance draw. The loop also removes Qa, whose
+   self-heating model had stalled a conversion sample. In 10 fixed-seed
+   samples at tt (``signoff sim signoff/pautherm.toml linearity --corner
+   tt --samples 10``, schematic) the extremes spread from -77.8 to
+   +64.2 mK with 1 of 20 outside ±75 mK, against -216 mK and 7 of 20
+   before. Three variants did not help:
+
+   - Q3 as two units and Q4 as sixteen (PTAT spread from 5 to 3.5 %):
+     worst 68.6 mK at the deck-wide reltol, but the operating point failed
+     at -40 C in ff at 2.7 V and in 2 of 10 samples at tt, each time with
+     "trouble with xq3_1", with and without selft = 0 on the Q3 units
+   - Q4 as 24 units with R1 of three rppd units (ln 24 over ln 8 is
+     1.53): the operating point failed at tt, and two samples read 88 and
+     97 mK
+   - every loop device at twice its area: the samples moved by the
+     nominal ICORR shift only (worst -94.3 mK), so the loop's own
+     mismatch does not set the spread
+
+   The spread now follows the core's slope. Across the 10 samples the
+   slope reads 157.4 to 188.7 µV/K, and the mean of each sample's two
+   extremes follows it with a correlation of 0.97 (the two lowest slopes
+   give -56.2 and -77.8 mK, the highest +64.2 mK). The slope is set by
+   Q1 against the eight Q2 units, whose areas the kit draws with 10.6 %
+   rms between them, about 5 % rms of ln 8. The NF curvature scales with
+   ΔVBE and so holds in kelvin, but ICORR is a fixed fraction of the core
+   current and adds VT ln(1 + ICORR/I) whatever the slope, so its
+   correction in kelvin scales with the inverse of the slope, and about
+   1 K of correction moves by about 5 %. The specification keeps Q1 one
+   unit, so the row is out of reach until ICORR follows the core's own
+   ΔVBE, which has not been built. A probe of the same samples (a scratch
+   copy of the bench) also read ICORR at 25 C from 206 to
+   248 nA with the PTAT cell's drop on R1 from 52.2 to 59.3 mV; their
+   ratio spreads by about 2.5 % rms. The committed design is attempt 4,
+   and the nonlinearity_mismatch row stays on the pending list with
+   -77.8 mK.
+
+Compensation ratio low at fast_hot
+   compensation_stretch divides the peak-to-peak residual of the same core
+   with R3 shorted by the real core's, and both carry ICORR. With the BJT
+   loop it read 4.35 at tt and 1.16 at fast_hot in the sign-off run of
+   fd561dc. At fast_hot the shorted core came out nearly straight
+   (35.7 mK peak to peak against 56.8 mK at tt), while the real core, with
+   R3 sized at tt, bent the other way (30.8 against 13.0 mK). Which of the
+   Early and NF terms moved between the corners was not separated. ICORR
+   itself is not the difference: probes of the linearity bench read
+   217.4 and 243.0 nA at 25 C at tt and fast_hot with the BJT loop, and
+   217.9 and 244.0 nA with the NMOS loop of attempt 4, so the two loops
+   differ in ICORR's temperature shape by under 1 %, which moves the
+   residual by several mK. With the NMOS loop the ratio reads 2.78 at tt,
+   2.19 at slow_cold and 2.59 at fast_hot, so the row is met at every
+   corner, but the real core's residual at tt is larger than before (29.2
+   against 13.0 mK peak to peak) and nonlinearity_stretch misses at
+   slow_cold (+29.7 mK). All figures are from the schematic.
+
+Linearity sweep carried a wrong solution
+   In a scratch run of the NMOS translinear loop (with Q3 in two units)
+   the tt residual jumped by -21 mK between 45 and 50 C and kept the step
+   up to 125 C. A 1 C sweep from 40 to 55 C had no step, and VOUT at 50 C
+   read 56.2918 mV there against 56.2878 mV in the 5 C sweep. At the
+   deck-wide reltol of 1e-4 the Newton iteration stopped 4 µV off the
+   solution, and each later point started from it. The linearity deck now
+   sets reltol = 1e-6 for its sweep, which gave -10.1/+19.6 mK for the same
+   circuit instead of -20.9/+16.2 mK. With the NMOS loop the operating
+   point from scratch at -40 C then failed at slow_cold, and with some
+   ICORR trims in ff at 2.7 V. The sweep now runs down from 125 C, so it
+   reaches -40 C from a converged point, and the scripts that read its
+   table sort it by temperature.
 
 Clocking and comparator
 -----------------------
@@ -381,8 +449,20 @@ Timestep too small at slow_cold
    27 C (2.4 µW at about 11.3 K/mW, 27 mK) as dtemp, which moved the worst
    nonlinearity over the three corners from 22.5 to 25.2 mK. Running Q3
    and Qa the same way made the linearity bench's operating point fail at
-   tt and 3.6 V and in one mismatch sample, so they keep the model's
-   self-heating, and a Qa stall remains possible under mismatch.
+   tt and 3.6 V and in one mismatch sample, so Q3 kept the model's
+   self-heating. With the NMOS translinear loop, which removes Qa, the
+   slow_cold conversion then stopped at 23.5 µs in Q3's self-heating
+   model with the same message. Q3 now runs with selft = 0 and its
+   warming (1.3 µW, 15 mK) as dtemp, and the linearity sweep, which now
+   runs down from 125 C, converges with it at every corner and in every
+   mismatch sample.
+   The slow_cold conversion then stopped in Q3 at 14.5 µs, 20 ns after a
+   CLK falling edge, with the cell settled, and at 15.5 µs with Q3 at
+   dtemp = 0; with 20 fF on the cell's nodes it stopped at 6.0 µs, before
+   the cell had started. Each 30 µs scratch run at slow_cold passed with
+   one of gmin = 1e-13 S, rshunt = 1e12 Ω or a 5 ns step limit, at about
+   the same CPU (728 to 763 s). The conversion deck now sets gmin to
+   1e-13 S, ten times below the default.
 Whole-chain transient over its CPU target
    One conversion transient takes about 56 CPU minutes at tt against a
    12-minute target. A 50 µs profile at tt (53,234 time points, 1150 s,

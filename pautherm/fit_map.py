@@ -45,6 +45,7 @@ def read_vout(path):
     if len(rows) < 5:
         raise ValueError(f"{path} holds fewer than five points")
     table = np.array(rows)
+    table = table[np.argsort(table[:, 0])]
     return table[:, 0], table[:, 1]
 
 

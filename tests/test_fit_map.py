@@ -26,6 +26,14 @@ def test_table_without_header_is_read(tmp_path):
     assert temperature[0] == -40 and len(vout) == 34
 
 
+def test_downward_sweep_is_sorted(tmp_path):
+    table = tmp_path / "vout.txt"
+    table.write_text(" temp-sweep vout\n" + "".join(f" {t:.6e} {1e-3 + 179e-6 * t:.9e}\n" for t in range(125, -45, -5)))
+    temperature, vout = fit_map.read_vout(table)
+    assert temperature[0] == -40 and temperature[-1] == 125
+    assert vout == pytest.approx(1e-3 + 179e-6 * temperature)
+
+
 def test_garbled_table_fails(tmp_path):
     table = tmp_path / "vout.txt"
     table.write_text(" temp-sweep vout\n -40 0.04\n -35 O.041\n")

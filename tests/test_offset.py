@@ -40,6 +40,16 @@ def test_run_folder_prints_the_figure(tmp_path, capsys):
     assert capsys.readouterr().out.startswith("untrimmed_error_27c_c = ")
 
 
+def test_downward_sweep_reads_as_upward(tmp_path, capsys):
+    temperature = np.arange(-40, 126, 5.0)
+    _table(tmp_path, temperature[::-1], (_vout_for(temperature) + 50e-6)[::-1])
+    assert offset.main([str(tmp_path)]) == 0
+    downward = capsys.readouterr().out
+    _table(tmp_path, temperature, _vout_for(temperature) + 50e-6)
+    assert offset.main([str(tmp_path)]) == 0
+    assert capsys.readouterr().out == downward
+
+
 def test_missing_table_fails(tmp_path):
     assert offset.main([str(tmp_path)]) == 1
 
