@@ -39,8 +39,6 @@ cbs bs 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-* At the default gmin of 1e-12 S the slow_cold run stopped in Q3 at a clock edge.
-option gmin=1e-13
 * Start from zero volts, as the supply ramp does. An operating point at VDD = 0 fails.
 tran 2n 156u 0 10n uic
 let vout = v(xdut.outp) - v(xdut.outn)

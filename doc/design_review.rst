@@ -109,12 +109,11 @@ the last column names the bench or test that covers it.
        sign-off corners move together. With rsil 10 % high and rppd 10 %
        low the reading moves by about 4 C and 150 mK of curvature returns.
      - serious
-     - The rsil candidate was not built. ICORR is a translinear square
-       (now a weak-inversion NMOS loop) of the PTAT current over a VBE/R2
-       plus PTAT reference, with R1, R2 and R3 all of rppd. R2 alone at
-       0.9 and 1.1 times its value gave +17.8/-32.8 and +18.7/-8.0 mK at
-       tt (scratch runs of the linearity bench with the former BJT
-       loop).
+     - The rsil candidate was not built. ICORR is a translinear square of
+       the PTAT current over a VBE/R2 plus PTAT reference, with R1, R2 and
+       R3 all of rppd. R2 alone at 0.9 and 1.1 times its value gives
+       +17.8/-32.8 and +18.7/-8.0 mK at tt (scratch runs of the linearity
+       bench).
      - linearity ``nonlinearity_mk`` at every corner
    * - S3
      - R3 (257 kΩ) noise above the Q1 loop's bandwidth reaches B1 and is

@@ -109,13 +109,20 @@ Nonlinearity spreads far under mismatch
    current and adds VT ln(1 + ICORR/I) whatever the slope, so its
    correction in kelvin scales with the inverse of the slope, and about
    1 K of correction moves by about 5 %. The specification keeps Q1 one
-   unit, so the row is out of reach until ICORR follows the core's own
-   ΔVBE, which has not been built. A probe of the same samples (a scratch
+   unit, so with any ICORR that is a fixed fraction of the core current
+   the row stays near its limit. A probe of the same samples (a scratch
    copy of the bench) also read ICORR at 25 C from 206 to
    248 nA with the PTAT cell's drop on R1 from 52.2 to 59.3 mV; their
-   ratio spreads by about 2.5 % rms. The committed design is attempt 4,
-   and the nonlinearity_mismatch row stays on the pending list with
-   -77.8 mK.
+   ratio spreads by about 2.5 % rms.
+
+   Attempt 4 was withdrawn because the whole-chain transient no longer
+   ran through with it (see "Timestep too small at slow_cold"). The
+   committed design keeps the BJT loop, whose ICORR spread adds to the
+   slope term, and the nonlinearity_mismatch row stays on the pending
+   list with -216 mK from the sign-off run of fd561dc. The next step is a
+   correction that follows the core's ΔVBE and whose level rests on large
+   MOS devices, with a whole-chain transient at every corner before the
+   linearity runs.
 
 Compensation ratio low at fast_hot
    compensation_stretch divides the peak-to-peak residual of the same core
@@ -129,11 +136,13 @@ Compensation ratio low at fast_hot
    217.4 and 243.0 nA at 25 C at tt and fast_hot with the BJT loop, and
    217.9 and 244.0 nA with the NMOS loop of attempt 4, so the two loops
    differ in ICORR's temperature shape by under 1 %, which moves the
-   residual by several mK. With the NMOS loop the ratio reads 2.78 at tt,
-   2.19 at slow_cold and 2.59 at fast_hot, so the row is met at every
-   corner, but the real core's residual at tt is larger than before (29.2
-   against 13.0 mK peak to peak) and nonlinearity_stretch misses at
-   slow_cold (+29.7 mK). All figures are from the schematic.
+   residual by several mK. With the NMOS loop the ratio read 2.78 at tt,
+   2.19 at slow_cold and 2.59 at fast_hot, but the real core's residual
+   at tt was larger (29.2 against 13.0 mK peak to peak) and
+   nonlinearity_stretch missed at slow_cold (+29.7 mK). That loop was
+   withdrawn (see the mismatch note), so the committed design keeps the
+   BJT loop and the stretch row stays missed at fast_hot. All figures are
+   from the schematic.
 
 Linearity sweep carried a wrong solution
    In a scratch run of the NMOS translinear loop (with Q3 in two units)
@@ -147,7 +156,9 @@ Linearity sweep carried a wrong solution
    point from scratch at -40 C then failed at slow_cold, and with some
    ICORR trims in ff at 2.7 V. The sweep now runs down from 125 C, so it
    reaches -40 C from a converged point, and the scripts that read its
-   table sort it by temperature.
+   table sort it by temperature. On the committed design, with the BJT
+   loop, both changes leave every figure of the linearity runs at the
+   three corners and of the 10 mismatch samples as it was to four digits.
 
 Clocking and comparator
 -----------------------
@@ -449,20 +460,20 @@ Timestep too small at slow_cold
    27 C (2.4 µW at about 11.3 K/mW, 27 mK) as dtemp, which moved the worst
    nonlinearity over the three corners from 22.5 to 25.2 mK. Running Q3
    and Qa the same way made the linearity bench's operating point fail at
-   tt and 3.6 V and in one mismatch sample, so Q3 kept the model's
-   self-heating. With the NMOS translinear loop, which removes Qa, the
-   slow_cold conversion then stopped at 23.5 µs in Q3's self-heating
-   model with the same message. Q3 now runs with selft = 0 and its
-   warming (1.3 µW, 15 mK) as dtemp, and the linearity sweep, which now
-   runs down from 125 C, converges with it at every corner and in every
-   mismatch sample.
-   The slow_cold conversion then stopped in Q3 at 14.5 µs, 20 ns after a
-   CLK falling edge, with the cell settled, and at 15.5 µs with Q3 at
-   dtemp = 0; with 20 fF on the cell's nodes it stopped at 6.0 µs, before
-   the cell had started. Each 30 µs scratch run at slow_cold passed with
-   one of gmin = 1e-13 S, rshunt = 1e12 Ω or a 5 ns step limit, at about
-   the same CPU (728 to 763 s). The conversion deck now sets gmin to
-   1e-13 S, ten times below the default.
+   tt and 3.6 V and in one mismatch sample, so they keep the model's
+   self-heating, and a Qa stall remains possible under mismatch.
+
+   With the NMOS translinear loop of attempt 4 (mismatch note), the
+   slow_cold conversion stopped in Q3: at 23.5 µs in its self-heating
+   model with the same message, and with selft = 0 and its warming
+   (1.3 µW, 15 mK) as dtemp at 14.5 µs, 20 ns after a CLK falling edge,
+   with the cell settled. With 20 fF on the cell's nodes it stopped at
+   6.0 µs, before the cell had started. Scratch runs of 30 µs at slow_cold
+   passed with gmin = 1e-13 S, with rshunt = 1e12 Ω and with a 5 ns step
+   limit, but in the sign-off run of cb0881b, with gmin = 1e-13 S, the
+   slow_cold run stopped at 60.0 µs in Q3 and the tt run at 3.0 µs at
+   node chop. The NMOS loop was withdrawn, Q3 keeps its self-heating, and
+   the conversion deck keeps the default gmin.
 Whole-chain transient over its CPU target
    One conversion transient takes about 56 CPU minutes at tt against a
    12-minute target. A 50 µs profile at tt (53,234 time points, 1150 s,

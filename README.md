@@ -24,7 +24,7 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 
 | Block | File | Topology |
 |---|---|---|
-| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR from a weak-inversion NMOS translinear loop as the square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
+| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR by a translinear square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
 | base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
 | dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
