@@ -213,7 +213,9 @@ are from the schematic.
      - chopper_residual row of the project's own (1.07 µV worst); one
        conversion at tt with a fixed mismatch seed, with and without
        chopping (doc/failures.rst); the model's untrimmed spread waits for
-       the model
+       the model. The stability bench's integrator loop does not contain
+       the chopper switches yet, so their poles are not in the
+       integrator_stability row.
    * - T2
      - Trim noise taken at 1σ.
      - serious
