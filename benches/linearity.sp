@@ -30,7 +30,7 @@ vr3short xshort.t outp_short 0
 .control
 save outp outn outp_short outn_short xcore.c1 icorr xbias.x3 xbias.x4 xbias.e4 xbias.xc xbias.na xbias.nb xbias.nc xbias.ne xbias.dc xcore.ra1 xcore.rb1 xcore.ra2 xcore.rb2
 * A 5 C step at the deck-wide reltol left the sweep on a solution 4 uV (22 mK) off.
-* The sweep runs down from 125 C, because operating points from scratch at -40 C have failed.
+* The sweep runs down from 125 C: operating points from scratch at -40 C failed with a trial ICORR loop.
 option reltol=1e-6
 dc temp 125 -40 -5
 

@@ -119,7 +119,7 @@ Nonlinearity spreads far under mismatch
    ran through with it (see "Timestep too small at slow_cold"). The
    committed design keeps the BJT loop, whose ICORR spread adds to the
    slope term, and the nonlinearity_mismatch row stays on the pending
-   list with -216 mK from the sign-off run of fd561dc. The next step is a
+   list with -216.24 mK from the sign-off run of 5b52017. The next step is a
    correction that follows the core's ΔVBE and whose level rests on large
    MOS devices, with a whole-chain transient at every corner before the
    linearity runs.

@@ -149,8 +149,8 @@ The whole-chain transient is the cost: 61 minutes at tt against the plan's 12, w
 about 800 accepted time points in each 1 µs clock period, most of them in the switching
 events after each CLK edge. Looser tolerances stop the transient in an npn13G2 at the
 supply ramp, so the bench keeps reltol = 1e-4 (doc/failures.rst). The run times add up
-to 220 minutes against the plan's 200, and the whole sign-off run took 3728 s on 8
-cores against the aim of 30 minutes.
+to 220 minutes against the plan's 200, and CI took 3728 s on 8 cores against the aim
+of 30 minutes.
 
 ## Use
 
