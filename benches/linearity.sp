@@ -28,7 +28,7 @@ xsamplen_short outn_short cm cap_cmim w=12.87u l=12.87u m=16
 vr3short xshort.t outp_short 0
 
 .control
-save outp outn outp_short outn_short xcore.c1 icorr xbias.x3 xbias.x4 xbias.e4 xbias.xc xbias.na xbias.nb xbias.nc xbias.ne xbias.dc xcore.ra1 xcore.rb1 xcore.ra2 xcore.rb2
+save outp outn outp_short outn_short xcore.c1 icorr xbias.x3 xbias.x4 xbias.e4 xbias.xc xcore.ra1 xcore.rb1 xcore.ra2 xcore.rb2
 * A 5 C step at the deck-wide reltol left the sweep on a solution 4 uV (22 mK) off.
 * The sweep runs down from 125 C: operating points from scratch at -40 C failed with a trial ICORR loop.
 option reltol=1e-6
@@ -64,10 +64,6 @@ let vce_q2 = vecmax(v(icorr))
 let vce_q3 = vecmax(v(xbias.x3))
 let vce_q4 = vecmax(v(xbias.x4) - v(xbias.e4))
 let vce_qx = vecmax(v(xbias.xc))
-let vce_qa = vecmax(v(xbias.na))
-let vce_qb = vecmax(v(xbias.nb) - v(xbias.ne))
-let vce_qc = vecmax(v(xbias.nc) - v(xbias.ne))
-let vce_qd = vecmax(v(xbias.dc))
 let vce_rep = vecmax(v(xcore.ra1))
 let vce_rep = vecmax(v(xcore.rb1)) + (vce_rep - vecmax(v(xcore.rb1)) + abs(vce_rep - vecmax(v(xcore.rb1))))/2
 let vce_rep = vecmax(v(xcore.ra2)) + (vce_rep - vecmax(v(xcore.ra2)) + abs(vce_rep - vecmax(v(xcore.ra2))))/2
@@ -77,10 +73,6 @@ let vce = vce_q2 + (vce - vce_q2 + abs(vce - vce_q2))/2
 let vce = vce_q3 + (vce - vce_q3 + abs(vce - vce_q3))/2
 let vce = vce_q4 + (vce - vce_q4 + abs(vce - vce_q4))/2
 let vce = vce_qx + (vce - vce_qx + abs(vce - vce_qx))/2
-let vce = vce_qa + (vce - vce_qa + abs(vce - vce_qa))/2
-let vce = vce_qb + (vce - vce_qb + abs(vce - vce_qb))/2
-let vce = vce_qc + (vce - vce_qc + abs(vce - vce_qc))/2
-let vce = vce_qd + (vce - vce_qd + abs(vce - vce_qd))/2
 let vce = vce_rep + (vce - vce_rep + abs(vce - vce_rep))/2
 
 * FIGURES

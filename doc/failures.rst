@@ -116,13 +116,122 @@ Nonlinearity spreads far under mismatch
    ratio spreads by about 2.5 % rms.
 
    Attempt 4 was withdrawn because the whole-chain transient no longer
-   ran through with it (see "Timestep too small at slow_cold"). The
-   committed design keeps the BJT loop, whose ICORR spread adds to the
-   slope term, and the nonlinearity_mismatch row stays on the pending
-   list with -216.24 mK from the sign-off run of 5b52017. The next step is a
-   correction that follows the core's ΔVBE and whose level rests on large
-   MOS devices, with a whole-chain transient at every corner before the
-   linearity runs.
+   ran through with it (see "Timestep too small at slow_cold").
+
+   Attempt 5 brings back the NMOS loop of attempt 4 unchanged, with Q3
+   keeping the kit's self-heating. In 10 fixed-seed samples at tt
+   (``signoff sim signoff/pautherm.toml linearity --corner tt --samples
+   10``, schematic) the extremes spread from -78.2 to +63.8 mK, with 1 of
+   20 outside ±75 mK. The nominal corners, from ``signoff sim
+   signoff/pautherm.toml linearity supply --corner tt,slow_cold,fast_hot
+   --samples 0`` (schematic), are:
+
+   =========  ===============  ==========  =============  ===========
+   Corner     Nonlinearity     Largest     Supply         Compensation
+              (mK)             VCE (V)     (C/V)          ratio
+   =========  ===============  ==========  =============  ===========
+   tt         -9.7/+19.0       1.242       -0.0019        2.84
+   slow_cold  -15.0/+29.3      1.247       -0.0033        2.22
+   fast_hot   -15.5/+11.2      1.238       +0.0065        2.58
+   =========  ===============  ==========  =============  ===========
+
+   The largest VCE is the worse of 2.7 and 3.6 V. nonlinearity_stretch
+   misses at slow_cold (+29.3 mK), as it did with the BJT loop (+25.2 mK
+   in a scratch run of the same command on 833fd2c), and every other row
+   holds. The whole-chain transient has not been run with this loop.
+
+   A scratch copy of the bench put a 0 V source in series with the ICORR
+   pin and printed ICORR and the drop on R1 at 25 C, with the emitter
+   areas that the kit drew for Q1 to Q4. Over the 10 samples:
+
+   =================  ===========  =========  ================
+   Quantity           BJT loop     NMOS loop  Range, NMOS loop
+   =================  ===========  =========  ================
+   ICORR              17.4 % rms   6.9 % rms  206 to 248 nA
+   ICORR over VR1     15.4 % rms   2.7 % rms
+   VR1                4.4 % rms    4.4 % rms  52.2 to 59.3 mV
+   =================  ===========  =========  ================
+
+   The core current is VR1 over R1, so ICORR over VR1 is the fraction of
+   the core current that sets the correction, and it holds within 3 %
+   rms. ICORR itself does not, because it goes as VR1 to the power 1.47
+   (a fit over the samples), and VR1 carries the spread of Q3 (one unit)
+   against eight Q4 units. What the fit leaves is 1.3 % rms, the loop's
+   own spread. No ICORR that is a fraction of the PTAT current can spread
+   less than VR1 does.
+
+   The probe's extra source changed the matrix ordering, and its
+   slow_cold run at 3.6 V jumped by up to 40 mK from point to point. The
+   committed deck gives a smooth -15.8/+30.4 mK there.
+
+   Attempt 6, a correction that follows the core's ΔVBE, is described
+   in the next note. The nonlinearity_mismatch row stays open with
+   attempt 5's -78.2 mK.
+
+Mismatch terms of the nonlinearity
+   We took each term in turn on the nominal tt deck of attempt 5, changing
+   one thing at a time in a scratch copy (schematic):
+
+   - ICORR's own spread: 10 % more ICORR, injected beside the pin by a
+     current-controlled source
+   - the core's slope: Q1 with Nx = 1.106, one sigma of the Q1 to Q2 area
+     ratio (10 % on one unit against 10 % over eight), which moved the
+     slope by -5.4 %
+   - the PTAT cell: Q3 with Nx = 1.106, one sigma of the Q3 to Q4 ratio,
+     which moved VR1 by -4.9 % and ICORR by -7.6 %
+
+   ===================  ================  =================
+   Term, one sigma      Peak to peak      Largest point
+                        (mK)              (mK)
+   ===================  ================  =================
+   ICORR own, 1.3 %     12.4              8.1
+   Core slope           60.1              39.2
+   PTAT cell            16.2              10.7
+   ===================  ================  =================
+
+   Each percent of ICORR moves the residual by 9.7 mK peak to peak. All
+   three changes have one shape, lowest at 125 C and highest near 40 C,
+   so they add with their signs, about 63 mK peak to peak per sigma in
+   all. A linear model built from these three changes and the drawn areas
+   of each sample predicts the extremes of the 10 samples within about
+   11 mK (sample 4: -89.2 mK predicted, -78.2 mK run). The BJT loop's own
+   15 % adds about 146 mK peak to peak per sigma, which explains the
+   -216 mK of 5b52017.
+
+   We drew 20,000 sets of 10 samples from this model. All 20 extremes
+   fall within ±75 mK in 28 % of the sets with the NMOS loop and in none
+   with the BJT loop. With no ICORR spread and no cell term the figure is
+   still only 34 %, because the slope term alone is 60 mK peak to peak
+   per sigma. If the slope term were gone and ICORR's own spread were
+   2 %, every set would pass (median worst 42 mK). So no ICORR that is a
+   fixed fraction of the core current meets the row with any margin, and
+   a correction that follows the core's ΔVBE could.
+
+   Attempt 6 (scratch design) made the loop's Ib from the core itself.
+   Eighteen rppd units run from OUTP to a node that an amplifier (PMOS
+   pair of 20/4 µm at 0.5 µA, NMOS 20/20 µm sink) holds at OUTN, so Ib is
+   VOUT over RV. A copy of the sink feeds a PMOS mirror into Mb. The
+   reference's PTAT share was cut from 2 to 1.74 µm of width and Mb's
+   source lengthened from 72 to 74 µm to trim the shape and level again.
+   ptat_bias took OUTP and OUTN as two more ports in the scratch copy.
+   The nominal tt run read -10.7/+7.3 mK with a compensation ratio of
+   3.24. The same changes on its tt deck gave a slope term of 12.8 mK
+   peak to peak per sigma instead of 60.1, but a cell term of 56.5 mK
+   instead of 16.2. The reference is VBE over R2 plus a PTAT share from
+   the cell, and it is flat only by the balance of the two, so a 4.9 %
+   change in VR1 bends it. In the NMOS loop of attempt 5 that bend was
+   partly cancelled by ICORR's square dependence on the cell's current,
+   which the core-driven Ib no longer has. ICORR's own spread rose to
+   2.5 % rms, from the amplifier and the mirrors. In 10 fixed-seed
+   samples (scratch ``signoff sim`` of the linearity bench, schematic)
+   the worst extreme was -85.1 mK with 1 of 18 outside ±75 mK, and the
+   operating point of sample 5 failed ("timestep too small" in the
+   transient fallback). The model puts the chance of a clean row at
+   41 %. Attempt 6 was not adopted. A correction that follows the core
+   also needs a reference whose PTAT share does not come from the single
+   Q3 (for example many separately drawn units, or the mean of the cell
+   and the core), and a check of the new amplifier's stability and of the
+   whole-chain transient. Neither was done.
 
 Compensation ratio low at fast_hot
    compensation_stretch divides the peak-to-peak residual of the same core
@@ -139,10 +248,10 @@ Compensation ratio low at fast_hot
    residual by several mK. With the NMOS loop the ratio read 2.78 at tt,
    2.19 at slow_cold and 2.59 at fast_hot, but the real core's residual
    at tt was larger (29.2 against 13.0 mK peak to peak) and
-   nonlinearity_stretch missed at slow_cold (+29.7 mK). That loop was
-   withdrawn (see the mismatch note), so the committed design keeps the
-   BJT loop and the stretch row stays missed at fast_hot. All figures are
-   from the schematic.
+   nonlinearity_stretch missed at slow_cold (+29.7 mK). The NMOS loop is
+   back in attempt 5 of the mismatch note, and reads 2.84, 2.22 and 2.58
+   at tt, slow_cold and fast_hot there, so the stretch row now holds at
+   every corner. All figures are from the schematic.
 
 Linearity sweep carried a wrong solution
    In a scratch run of the NMOS translinear loop (with Q3 in two units)
@@ -473,7 +582,8 @@ Timestep too small at slow_cold
    limit, but in the sign-off run of cb0881b, with gmin = 1e-13 S, the
    slow_cold run stopped at 60.0 µs in Q3 and the tt run at 3.0 µs at
    node chop. The NMOS loop was withdrawn, Q3 keeps its self-heating, and
-   the conversion deck keeps the default gmin.
+   the conversion deck keeps the default gmin. Attempt 5 of the mismatch note
+   brings the NMOS loop back with Q3 as it is, which also removes Qa.
 Whole-chain transient over its CPU target
    One conversion transient takes about 56 CPU minutes at tt against a
    12-minute target. A 50 µs profile at tt (53,234 time points, 1150 s,
