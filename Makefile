@@ -3,7 +3,7 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: check test signoff lock linearity supply stability clocking chopper sampling_kick conversion reading map results cpu clean
+.PHONY: check test signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion reading map results cpu sweep clean
 
 check: test signoff
 
@@ -23,8 +23,22 @@ lock:
 	signoff lock
 
 # BENCHES AT ONE CORNER
-linearity supply stability clocking chopper sampling_kick conversion:
+linearity supply stability icorr_loop clocking chopper sampling_kick conversion:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# WHOLE-CHAIN RUNS OUTSIDE CI
+# tt at five temperatures, and two fixed-seed mismatch samples of the conversion at tt
+# through a scratch configuration that adds a conversion row with samples.
+SWEEP := build/sweep/pautherm_sweep.toml
+sweep:
+	mkdir -p build/sweep
+	printf '%s\n' 'include = "$(CONFIG)"' 'name = "pautherm_sweep"' '' '[[spec]]' \
+		'name = "conversion_mismatch"' 'figure = "conversion.error_c"' 'min = -2' 'max = 2' \
+		'unit = "C"' 'about = "128-cycle conversion error before trim, under mismatch"' \
+		'samples = 2' 'stretch = true' 'corners = ["tt"]' 'reason = "fixed-seed mismatch at the typical corner"' > $(SWEEP)
+	-signoff sim $(CONFIG) conversion --corner tt --at temp=-40,0,50,85,125 --out build/sweep/temperatures
+	-signoff sim $(SWEEP) conversion --corner tt --samples 2 --out build/sweep/mismatch
+	cat build/sweep/temperatures/spec/table.md build/sweep/mismatch/spec/table.md
 
 reading:
 	signoff sim $(CONFIG) conversion --corner tt | grep -E 'reading_c|error_c'
@@ -40,7 +54,7 @@ results: $(PYTHON)
 	$(PYTHON) -m pautherm.results build/signoff/pautherm/spec --run "$(RUN)"
 
 cpu: $(PYTHON)
-	$(PYTHON) -m pautherm.cpu build/signoff/pautherm/spec --run "$(RUN)"
+	$(PYTHON) -m pautherm.cpu build/signoff/pautherm/spec --cpu build/cpu_seconds.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,5 +1,39 @@
 * ptat_bias
 
+* ICORR LOOP
+* The servo gate is a port of its own, so that the stability bench can open the loop there.
+.subckt icorr_loop VDD VSS VBP VBPC ZX G34 ICORR NC SERVO
+
+* ICORR, REFERENCE COPY AND PTAT HALF INTO NC
+* Nc takes one eighth of the reference, so the translinear loop below stays in weak inversion.
+xmpr sr ZX VDD VDD sg13_hv_pmos w=3u l=68u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; one eighth of xmpz
+xmprc NC VBPC sr VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpm sm VBP VDD VDD sg13_hv_pmos w=2u l=59u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1/16 unit of PTAT current
+xmpmc NC VBPC sm VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ICORR, WEAK-INVERSION TRANSLINEAR LOOP MA MC MB MD
+* Ma and Mc share a gate, as do Mb and Md, so each pair's current ratio is exp(V(ne)/VT)
+* whatever the slope factor and body effect: ICORR = Ia*Ib*Sc*Sd/(Ic*Sa*Sb). The loop is
+* MOS because the kit draws each npn13G2 instance's area from a 10 % Gaussian whatever
+* its size, and large MOS devices match far better.
+xmpa sa VBP VDD VDD sg13_hv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; quarter unit, long for matching
+xmpac na VBPC sa VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmna na na VSS VSS sg13_hv_nmos w=20u l=2u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; W/L = 40 keeps the loop in weak inversion
+xmnc NC na ne VSS sg13_hv_nmos w=20u l=2u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; twice Ma: V(ne) is about 30 mV at 27 C
+xmne ne SERVO VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; servoes the shared source so Mc carries the reference
+xmpb sb VBP VDD VDD sg13_hv_pmos w=4u l=72u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; eighth unit, L trims the ICORR level
+xmpbc nb VBPC sb VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnb nb nb ne VSS sg13_hv_nmos w=20u l=2u m=13 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmnd dc nb VSS VSS sg13_hv_nmos w=20u l=2u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xmndc zd G34 dc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ICORR OUTPUT MIRROR
+xmpd sd zd VDD VDD sg13_hv_pmos w=1.5u l=27u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; unit density at 0.22 uA, so VBPC still suits the cascode
+xmpdc zd VBPC sd VDD sg13_hv_pmos w=1.5u l=7u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpo so zd VDD VDD sg13_hv_pmos w=1.5u l=27u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpoc ICORR VBPC so VDD sg13_hv_pmos w=1.5u l=7u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+.ends icorr_loop
+
 .subckt ptat_bias VDD VSS VBP VBPC ICORR IB1 IB2 IB3
 
 * DELTA-VBE CELL
@@ -83,36 +117,12 @@ xr2_31 r2_30 VSS VSS rppd w=1u l=52.3u b=0
 xmnxf zx yx nx VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcyx yx VSS cap_cmim w=15u l=15u   ; loop compensation
 
-* ICORR, REFERENCE COPY AND PTAT HALF INTO NC
-* Nc takes one eighth of the reference, so the translinear loop below stays in weak inversion.
+* ICORR
+* The reference diode stays here; its copy, the translinear loop and the output mirror
+* are in icorr_loop, with the servo closed at nc.
 xmpz sz zx VDD VDD sg13_hv_pmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; reference copy, large for matching
 xmpzc zx VBPC sz VDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xmpr sr zx VDD VDD sg13_hv_pmos w=3u l=68u as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; one eighth of xmpz
-xmprc nc VBPC sr VDD sg13_hv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpm sm VBP VDD VDD sg13_hv_pmos w=2u l=59u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1/16 unit of PTAT current
-xmpmc nc VBPC sm VDD sg13_hv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ICORR, WEAK-INVERSION TRANSLINEAR LOOP MA MC MB MD
-* Ma and Mc share a gate, as do Mb and Md, so each pair's current ratio is exp(V(ne)/VT)
-* whatever the slope factor and body effect: ICORR = Ia*Ib*Sc*Sd/(Ic*Sa*Sb). The loop is
-* MOS because the kit draws each npn13G2 instance's area from a 10 % Gaussian whatever
-* its size, and large MOS devices match far better.
-xmpa sa VBP VDD VDD sg13_hv_pmos w=4u l=32u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; quarter unit, long for matching
-xmpac na VBPC sa VDD sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmna na na VSS VSS sg13_hv_nmos w=20u l=2u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; W/L = 40 keeps the loop in weak inversion
-xmnc nc na ne VSS sg13_hv_nmos w=20u l=2u m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u   ; twice Ma: V(ne) is about 30 mV at 27 C
-xmne ne nc VSS VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; servoes the shared source so Mc carries the reference
-xmpb sb VBP VDD VDD sg13_hv_pmos w=4u l=72u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; eighth unit, L trims the ICORR level
-xmpbc nb VBPC sb VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnb nb nb ne VSS sg13_hv_nmos w=20u l=2u m=13 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmnd dc nb VSS VSS sg13_hv_nmos w=20u l=2u m=4 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmndc zd g34 dc VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* ICORR OUTPUT MIRROR
-xmpd sd zd VDD VDD sg13_hv_pmos w=1.5u l=27u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; unit density at 0.22 uA, so VBPC still suits the cascode
-xmpdc zd VBPC sd VDD sg13_hv_pmos w=1.5u l=7u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpo so zd VDD VDD sg13_hv_pmos w=1.5u l=27u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xmpoc ICORR VBPC so VDD sg13_hv_pmos w=1.5u l=7u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xicorr VDD VSS VBP VBPC zx g34 ICORR nc nc icorr_loop
 
 * START-UP
 * The weak pull-up keeps su high until the cell current turns xmsoff on. Both mirror gates

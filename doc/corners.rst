@@ -141,3 +141,97 @@ the locked corners, and holds at all five without it (doc/failures.rst). The
 stretch rows (nonlinearity within 25 mK and the compensation ratio) miss at
 fast_hot_low and ss_bcs as they do at fast_hot. The whole chain was not run
 at the crossings, because one transient takes over an hour.
+
+Whole chain across temperature and mismatch
+-------------------------------------------
+
+The conversion deck runs at the three locked corners in CI. ``make sweep``
+also runs it at tt at five temperatures and in two fixed-seed mismatch
+samples at tt, outside CI. Every npn13G2 of dvbe_core ran with the kit's
+self-heating and no dtemp, and every run reached the end. The readings
+are from the schematic, through the frozen map. The runs were made with
+the faster ngspice build, eleven at a time on eight cores, so their
+elapsed times are inflated by the load and are not CPU times; the
+accepted time points do not depend on the build. The CPU time of one tt
+run in the stock build is in README.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Reading (C)
+     - Error (C)
+     - Settled (µs)
+     - Accepted time points
+     - Elapsed, faster build under load (s)
+   * - tt, 27 C
+     - 26.726
+     - -0.274
+     - 13.5
+     - 120,932
+     - 737
+   * - slow_cold
+     - -40.165
+     - -0.165
+     - 14.5
+     - 119,243
+     - 703
+   * - fast_hot
+     - 124.23
+     - -0.769
+     - 12.5
+     - 116,808
+     - 652
+   * - tt, -40 C
+     - -40.058
+     - -0.058
+     - 13.5
+     - 126,157
+     - 753
+   * - tt, 0 C
+     - -0.225
+     - -0.225
+     - 13.5
+     - 124,112
+     - 740
+   * - tt, 50 C
+     - 49.597
+     - -0.403
+     - 12.5
+     - 119,414
+     - 700
+   * - tt, 85 C
+     - 84.497
+     - -0.503
+     - 12.5
+     - 117,984
+     - 461
+   * - tt, 125 C
+     - 124.23
+     - -0.769
+     - 12.5
+     - 114,992
+     - 446
+   * - tt, mismatch sample 1
+     - 26.726
+     - -0.274
+     - 12.5
+     - 120,827
+     - 692
+   * - tt, mismatch sample 2
+     - 30.162
+     - 3.162
+     - 12.5
+     - 120,672
+     - 466
+
+The commands were ``signoff sim signoff/pautherm.toml conversion --corner
+tt,slow_cold,fast_hot``, ``signoff sim signoff/pautherm.toml conversion
+--corner tt --at temp=-40,0,50,85,125`` and the mismatch run of ``make
+sweep``, on the netlist committed with this table. RST is released at
+18.02 µs, 3.5 µs or more after the slowest settling. tt at 125 C and
+fast_hot give the same bitstream, and so do mismatch sample 1 and the
+nominal tt run: their VOUT differ by 44 and 39 µV, less than a 128-cycle
+conversion resolves. The error of sample 2 is its untrimmed offset, from
+the emitter areas that the kit drew for Q1 and the Q2 units; the trim
+removes it.

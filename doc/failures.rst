@@ -584,6 +584,68 @@ Timestep too small at slow_cold
    node chop. The NMOS loop was withdrawn, Q3 keeps its self-heating, and
    the conversion deck keeps the default gmin. Attempt 5 of the mismatch note
    brings the NMOS loop back with Q3 as it is, which also removes Qa.
+
+Whole-chain transient stalls in a NaN
+   The conversion deck at tt and 85 C stopped at 3.01 µs of the supply
+   ramp, first with "The temperature limiting function received NaN" and
+   then "Timestep too small" in Qa. With every npn13G2 of the core on the
+   kit's self-heating, as the drawn core will run, the same run stopped
+   at the same instant, now naming an A2 replica junction, and slow_cold
+   stopped at 52.5 µs. We traced the cause on copies of the runs (faster
+   ngspice build, schematic):
+
+   - The named device only reports the fault. With self-heating off on
+     every npn13G2 and reltol 1e-3, the solution still turned to NaN
+     ("non-convergence, node vdd is nan" under ``set ngdebug``), and the
+     clock generator and comparators alone stalled in the same way, with
+     no npn13G2 in the deck. The first self-heating npn13G2 that reads
+     the solution prints the temperature message, because its limiter
+     is the only place that tests for NaN.
+   - Once the solution holds a NaN, every retry starts from it, so the
+     step falls by eight each time down to 1.25e-20 s. The fault is the
+     NaN, not the step.
+   - A signal handler preloaded into the stock build trapped invalid
+     operations, division by zero and overflow in the clocking case
+     that stalls (clock_gen and comparators, slow_cold, reltol 1e-3,
+     8.5 µs). After the traps of the instance setup, the first trap of
+     the run is a log of a negative number in the evaluation of the
+     kit's compiled PSP model (psp103.osdi), whose argument has the
+     form (a + c x)/(a - c x), and the flood of NaN in every device
+     follows it. The ratio goes negative only for an argument out of
+     range, as a Newton iteration far from the answer gives, and the
+     compiled model has no voltage limiting. Which instance and which
+     bias make it was not found.
+   - The NaN appears where a Newton iteration starts far from the
+     answer: at the clock edges while VDD is still below its range, at
+     the bias start-up, and at the RC-timed end of each non-overlap gap,
+     12 to 22 ns after a CLK edge, which no source marks. Every stall of
+     the sign-off and review runs falls in one of these places. A step
+     that has grown to several ns through the quiet gap meets that edge.
+   - Options that only move the failure: rshunt (1e12 passes a case
+     that 1e10 and 1e15 do not), KLU, pivtol and pivrel, gmin, itl4 of 5
+     or 30, method trap. Each changes the sequence of steps, and the NaN
+     then comes elsewhere.
+
+   The conversion deck now drives the chain as a host would and keeps
+   the simulator away from those starts:
+
+   - CLK starts at 10 µs, when VDD has ramped. VOUT is still sampled at
+     every P1 end from 10.5 µs on, so the start-up row is measured as
+     before, and RST is released at 18.02 µs.
+   - Three unloaded pulse sources put a breakpoint every 2 ns from 8 to
+     30 ns after each CLK edge, so the step is short when the gap ends.
+   - reltol stays at 1e-4. At 3e-4 with the two changes above, 2 of 10
+     runs still stopped at a gap end (tt at 0 C at 82.5 µs and at 85 C
+     at 146.0 µs, the first with steps of 0.36 ns), and both ran through
+     at 1e-4.
+
+   With these changes every npn13G2 of the core runs with the kit's
+   self-heating and no dtemp, and all eleven runs of the conversion deck
+   reach the end: the three corners, tt at -40, 0, 50, 85 and 125 C, and
+   two fixed-seed mismatch samples at tt (doc/corners.rst). The stall is
+   made less likely, not impossible: the compiled model can still return
+   NaN at some iteration that these runs did not meet.
+
 Whole-chain transient over its CPU target
    One conversion transient takes about 56 CPU minutes at tt against a
    12-minute target. A 50 µs profile at tt (53,234 time points, 1150 s,
@@ -607,6 +669,30 @@ Whole-chain transient over its CPU target
    clock generator, the switches and the comparator, whose count per period
    is set by the circuit, and in the device count (the chopper added 44
    MOS devices).
+
+   Once the stall was traced (previous note), the cuts were tried again
+   with every npn13G2 of the core on self-heating, on 60 µs runs at tt,
+   at tt and 85 C and at slow_cold (faster build, schematic). Accepted
+   points are counted over the 60 µs:
+
+   - reltol 1e-3 with a 2, 5 or 10 ns step limit: stopped at 2.6 to
+     5.0 µs of the ramp at tt
+   - reltol 1e-3 or 3e-4 with CLK started after the ramp: every run
+     stopped, at 11 to 50 µs, each at the end of a non-overlap gap
+   - trtol 20 and 40 with CLK after the ramp: tt passed at trtol 20 with
+     29,690 points against 45,277; the five other runs stopped at a gap end
+   - a 50 ns step limit: stopped at 6.9 µs at the bias start-up
+   - reltol 3e-4 with CLK after the ramp and the gap breakpoints: the
+     three 60 µs runs passed with 627 points a period, and the whole
+     runs took 84,000 to 89,000 points, but 2 of 10 whole runs stopped
+     (previous note)
+
+   The deck therefore keeps reltol 1e-4 and the 10 ns step limit. With
+   CLK idle during the ramp, RST released at 18.02 µs instead of 25.02 µs
+   and the gap breakpoints, a whole tt run takes 120,932 accepted points
+   against 168,037, and STOCK_CPU in the stock build. The 15-minute target is
+   not met. It needs looser step control, which the compiled model's NaN
+   does not allow today, or fewer devices switching at each edge.
 
 Amplifier offset before the chopper
    One conversion at tt with the fixed mismatch seed 2 (a scratch copy of

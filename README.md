@@ -24,7 +24,7 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 
 | Block | File | Topology |
 |---|---|---|
-| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR by a translinear square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
+| ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR from a weak-inversion NMOS translinear loop (icorr_loop), a square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
 | base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
 | dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
@@ -59,8 +59,8 @@ CHOP must change just after a CLK rising edge, like RST. It goes high after deci
 N/4 and low after decision 3N/4, at the rising edges that follow those decisions, so the
 first integrator's amplifier offset enters the reading with the signs + - - +. The
 modulator retimes CHOP into P1, when the summing nodes are isolated. The conversion bench
-releases RST at 25 µs, after the core has settled at every corner, and drives CHOP from
-a bench source through 50 Ω.
+starts CLK at 10 µs, once VDD has ramped, releases RST at 18.02 µs, after the core has
+settled at every corner, and drives CHOP from a bench source through 50 Ω.
 
 The modulator input is x = 8·VOUT/VREF, with VREF = REFP - REFN. A conversion of N
 decisions reads
@@ -183,13 +183,16 @@ because the machine's python3 has none. A bench at one corner, while designing: 
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
 
-Two block decks are kept beside the sign-off benches and are not in its configuration:
-benches/clocking.sp (clock_gen and comparator at bench levels) and benches/modulator.sp
-(sd_modulator fed from bench sources). Each runs through `signoff sim` once it is added
-as a `[[bench]]` to a copy of the configuration. benches/sampling_kick.sp, the core's
-recovery from the input sampling against an identical core at rest, is a bench of the
-configuration without a row, so `signoff run` leaves it out; `make sampling_kick` runs it
-and prints phase_end_error_uv.
+benches/clocking.sp (clock_gen and comparator at bench levels) is a bench of the
+configuration without a row, so `signoff run` leaves it out and `make clocking` runs it.
+benches/modulator.sp (sd_modulator fed from bench sources) is kept beside the sign-off
+benches and runs through `signoff sim` once it is added as a `[[bench]]` to a copy of the
+configuration.
+
+`make sweep` runs the whole chain outside CI: the conversion deck at tt at -40, 0, 50, 85
+and 125 °C, and in two fixed-seed mismatch samples at tt, through a scratch configuration
+in build/sweep that adds a conversion row with samples. doc/corners.rst records its
+readings and run times.
 
 The characterisation deck (`signoff sim signoff/pautherm.toml characterise_npn --corner tt`) gives, for one npn13G2 unit at 2 µA on typical models, VAF
 = 140.8 V and VAR = 4.617 V at 27 C (135.8 and 4.609 V at -40 C, 134.8 and 4.632 V at
