@@ -150,8 +150,9 @@ rcmdc2 c2dc xota2.cmc 1g
 * INTEGRATOR AMPLIFIERS
 * Both integrators are held in P2 (charge transfer), the phase with the
 * heaviest feedback network. The differential loop is opened at the summing
-* nodes, between the capacitor network and the amplifier gates, and the
-* common-mode loop between the feedback capacitors and the steered sinks.
+* nodes, between the capacitor network and the amplifier's input chopper (its
+* gates in the second integrator), and the common-mode loop between the
+* feedback capacitors and the steered sinks.
 * Tian's method needs one voltage and one current injection at each opening,
 * so the loading of the gates on the capacitor network is taken into account.
 
@@ -176,13 +177,51 @@ rib1 vdda ota_ib1 100meg
 ib2 vdda ota_ib2 2u
 rib2 vdda ota_ib2 100meg
 
-* FIRST INTEGRATOR
-xa1 vdd1 0 g1p g1n o1p o1n ota_ib1 c1g integrator_ota_amplifier mult=2
-xc1 vdd1 0 o1p o1n c1n vcm ota_ib1 p1 p1b p2 p2b integrator_ota_cmfb
+* CHOPPED FIRST INTEGRATOR
+* The amplifier with its CMFB, both choppers and their control, wired as in
+* sd_first_integrator. The CMFB loop is brought out at CMC (steered sinks) and
+* CMS (fixed capacitors) for the opening. SET is the control's P1 input.
+.subckt chopped_amplifier VDD VSS SP SN OP ON CMC CMS IB VCM P1 P1B P2 P2B SET CHOPH CHOPHB
+xamplifier VDD VSS GP GN DP DN IB CMC integrator_ota_amplifier mult=2
+xcmfb VDD VSS DP DN CMS VCM IB P1 P1B P2 P2B integrator_ota_cmfb
+xchopin SN SP GP GN VDD VSS STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB sd_chopper
+xchopout DP DN OP ON VDD VSS STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper
+xchopctl VDD VSS SET CHOPH CHOPHB STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper_control
+cwgp GP VSS 10f
+cwgn GN VSS 10f
+cwdp DP VSS 10f
+cwdn DN VSS 10f
+.ends chopped_amplifier
 
-* loop openings
-vt1p s1p g1n dc 0 ac 0
-vt1n s1n g1p dc 0 ac 0
+* CHOPPER STATE
+* Straight in loops 1 and 3, crossed in 5 and 6. With P1 low the control's
+* latch also has a metastable operating point, with every gate line near
+* VDD/2, and gmin stepping finds it or either state, because its first 1 mS
+* step erases any nodeset. The control of the P2 loops therefore sees P1 high,
+* which sets the state as the previous P1 does, until P1 falls at 50 ns in the
+* settling run. Gmin stepping still stalls on the cross-coupled gates at
+* slow_cold, so both gate outputs are nodeset.
+vchopper_p1 chopper_p1_source 0 pwl(0 {vdd} 50n {vdd} 52n 0)
+rchopper_p1 chopper_p1_source chopper_p1 1k
+.nodeset v(xchop1.xchopctl.straight_aoi)={vdd} v(xchop1.xchopctl.crossed_aoi)=0
+.nodeset v(xchop3.xchopctl.straight_aoi)={vdd} v(xchop3.xchopctl.crossed_aoi)=0
+.nodeset v(xchop5.xchopctl.straight_aoi)=0 v(xchop5.xchopctl.crossed_aoi)={vdd}
+.nodeset v(xchop6.xchopctl.straight_aoi)=0 v(xchop6.xchopctl.crossed_aoi)={vdd}
+vchoph_low choph_low_source 0 0
+vchophb_low chophb_low_source 0 {vdd}
+rchoph_low choph_low_source choph_low 1k
+rchophb_low chophb_low_source chophb_low 1k
+vchoph_high choph_high_source 0 {vdd}
+vchophb_high chophb_high_source 0 0
+rchoph_high choph_high_source choph_high 1k
+rchophb_high chophb_high_source chophb_high 1k
+
+* FIRST INTEGRATOR
+xchop1 vdd1 0 y1p y1n o1p o1n c1g c1n ota_ib1 vcm p1 p1b p2 p2b chopper_p1 choph_low chophb_low chopped_amplifier
+
+* loop openings, between the summing nodes and the input chopper
+vt1p s1p y1p dc 0 ac 0
+vt1n s1n y1n dc 0 ac 0
 vt1c c1n c1g dc 0 ac 0
 it1p 0 s1p dc 0 ac 0
 it1n 0 s1n dc 0 ac 0
@@ -206,13 +245,9 @@ rl1 l1p l1n 3k
 rdcl1 l1p vin 1e12
 rr1p r1p ref1p 3k
 rr1n r1n ref1n 3k
-vinsrc vin 0 0.8
-* reference plates switch from REFN to REFP at 100 ns, the largest step
-vref1p ref1p 0 pwl(0 0 100n 0 102n 1.2)
-vref1n ref1n 0 pwl(0 1.2 100n 1.2 102n 0)
 * est. wire load
-cw1sp s1p 0 40f
-cw1sn s1n 0 40f
+cw1sp s1p 0 30f
+cw1sn s1n 0 30f
 cw1op o1p 0 40f
 cw1on o1n 0 40f
 * second integrator's input switches, open in P2
@@ -220,10 +255,65 @@ cn1p o1p 0 10f
 cn1n o1n 0 10f
 
 * DC paths for the operating point only
-rdc1p o1p s1p 1e12
-rdc1n o1n s1n 1e12
+* The summing nodes carry the input chopper's junctions, whose leakage at
+* fast_hot pulls a 1 Tohm path to a rail, so these are 1 Gohm.
+rdc1p o1p s1p 1g
+rdc1n o1n s1n 1g
 bcm1 c1dc 0 v=v(ota_ib1)+0.5*(v(o1p)+v(o1n))-v(vcm)
 rcmdc1 c1dc c1n 1e9
+
+* input level and reference step, shared by every P2 loop
+vinsrc vin 0 0.8
+* reference plates switch from REFN to REFP at 100 ns, the largest step
+vref1p ref1p 0 pwl(0 0 100n 0 102n 1.2)
+vref1n ref1n 0 pwl(0 1.2 100n 1.2 102n 0)
+
+* FIRST INTEGRATOR, CROSSED
+vdd5 vdd5 0 {vdd}
+ib5 vdda ota_ib5 2u
+rib5 vdda ota_ib5 100meg
+xchop5 vdd5 0 y5p y5n o5p o5n c5g c5n ota_ib5 vcm p1 p1b p2 p2b chopper_p1 choph_high chophb_high chopped_amplifier
+
+* loop openings, between the summing nodes and the input chopper
+vt5p s5p y5p dc 0 ac 0
+vt5n s5n y5n dc 0 ac 0
+vt5c c5n c5g dc 0 ac 0
+it5p 0 s5p dc 0 ac 0
+it5n 0 s5n dc 0 ac 0
+it5c 0 c5n dc 0 ac 0
+
+* input, reference and integrating capacitors, P2 connections
+xcin5p l5p s5x cap_cmim w={unit} l={unit} m=16
+xcin5n l5n s5y cap_cmim w={unit} l={unit} m=16
+xcref5p r5p c5x cap_cmim w={unit} l={unit}
+xcref5n r5n c5y cap_cmim w={unit} l={unit}
+xcint5p o5p s5p cap_cmim w={unit} l={unit} m=4
+xcint5n o5n s5n cap_cmim w={unit} l={unit} m=4
+* switch resistance and source impedance
+rsw5p s5x s5p 3k
+rsw5n s5y s5n 3k
+* the reference plates have their own, smaller top-plate switches
+rswc5p c5x s5p 10k
+rswc5n c5y s5n 10k
+* in P2 the input plates are shorted to each other and float
+rl5 l5p l5n 3k
+rdcl5 l5p vin 1e12
+rr5p r5p ref1p 3k
+rr5n r5n ref1n 3k
+* est. wire load
+cw5sp s5p 0 30f
+cw5sn s5n 0 30f
+cw5op o5p 0 40f
+cw5on o5n 0 40f
+* second integrator's input switches, open in P2
+cn5p o5p 0 10f
+cn5n o5n 0 10f
+
+* DC paths for the operating point only
+rdc5p o5p s5p 1g
+rdc5n o5n s5n 1g
+bcm5 c5dc 0 v=v(ota_ib5)+0.5*(v(o5p)+v(o5n))-v(vcm)
+rcmdc5 c5dc c5n 1e9
 
 * SECOND INTEGRATOR
 xa2 vdd2 0 g2p g2n o2p o2n ota_ib2 c2g integrator_ota_amplifier mult=1
@@ -276,10 +366,9 @@ rib3 vdda ota_ib3 100meg
 ib4 vdda ota_ib4 2u
 rib4 vdda ota_ib4 100meg
 
-xa3 vdd3 0 g3p g3n o3p o3n ota_ib3 c3g integrator_ota_amplifier mult=2
-xc3 vdd3 0 o3p o3n c3n vcm ota_ib3 h1 h1b h2 h2b integrator_ota_cmfb
-vt3p s3p g3n dc 0 ac 0
-vt3n s3n g3p dc 0 ac 0
+xchop3 vdd3 0 y3p y3n o3p o3n c3g c3n ota_ib3 vcm h1 h1b h2 h2b h1 choph_low chophb_low chopped_amplifier
+vt3p s3p y3p dc 0 ac 0
+vt3n s3n y3n dc 0 ac 0
 vt3c c3n c3g dc 0 ac 0
 it3p 0 s3p dc 0 ac 0
 it3n 0 s3n dc 0 ac 0
@@ -287,8 +376,8 @@ it3c 0 c3n dc 0 ac 0
 xcint3p o3p s3p cap_cmim w={unit} l={unit} m=4
 xcint3n o3n s3n cap_cmim w={unit} l={unit} m=4
 * open plate switches and wire
-cw3sp s3p 0 50f
-cw3sn s3n 0 50f
+cw3sp s3p 0 40f
+cw3sn s3n 0 40f
 cw3op o3p 0 40f
 cw3on o3n 0 40f
 * second integrator's sampling capacitors through their switches
@@ -296,10 +385,38 @@ rs3p o3p l3p 3k
 rs3n o3n l3n 3k
 xcs3p l3p vcm cap_cmim w={unit} l={unit} m=2
 xcs3n l3n vcm cap_cmim w={unit} l={unit} m=2
-rdc3p o3p s3p 1e12
-rdc3n o3n s3n 1e12
+rdc3p o3p s3p 1g
+rdc3n o3n s3n 1g
 bcm3 c3dc 0 v=v(ota_ib3)+0.5*(v(o3p)+v(o3n))-v(vcm)
 rcmdc3 c3dc c3n 1e9
+
+* crossed
+vdd6 vdd6 0 {vdd}
+ib6 vdda ota_ib6 2u
+rib6 vdda ota_ib6 100meg
+xchop6 vdd6 0 y6p y6n o6p o6n c6g c6n ota_ib6 vcm h1 h1b h2 h2b h1 choph_high chophb_high chopped_amplifier
+vt6p s6p y6p dc 0 ac 0
+vt6n s6n y6n dc 0 ac 0
+vt6c c6n c6g dc 0 ac 0
+it6p 0 s6p dc 0 ac 0
+it6n 0 s6n dc 0 ac 0
+it6c 0 c6n dc 0 ac 0
+xcint6p o6p s6p cap_cmim w={unit} l={unit} m=4
+xcint6n o6n s6n cap_cmim w={unit} l={unit} m=4
+* open plate switches and wire
+cw6sp s6p 0 40f
+cw6sn s6n 0 40f
+cw6op o6p 0 40f
+cw6on o6n 0 40f
+* second integrator's sampling capacitors through their switches
+rs6p o6p l6p 3k
+rs6n o6n l6n 3k
+xcs6p l6p vcm cap_cmim w={unit} l={unit} m=2
+xcs6n l6n vcm cap_cmim w={unit} l={unit} m=2
+rdc6p o6p s6p 1g
+rdc6n o6n s6n 1g
+bcm6 c6dc 0 v=v(ota_ib6)+0.5*(v(o6p)+v(o6n))-v(vcm)
+rcmdc6 c6dc c6n 1e9
 
 xa4 vdd4 0 g4p g4n o4p o4n ota_ib4 c4g integrator_ota_amplifier mult=1
 xc4 vdd4 0 o4p o4n c4n vcm ota_ib4 h1 h1b h2 h2b integrator_ota_cmfb
@@ -327,12 +444,16 @@ rcmdc4 c4dc c4n 1e9
 op
 let idd1 = -i(vdd1)*1e6
 let idd2 = -i(vdd2)*1e6
+let idd5 = -i(vdd5)*1e6
 let vocm1 = 0.5*(v(o1p)+v(o1n))
 let vocm2 = 0.5*(v(o2p)+v(o2n))
+let vocm5 = 0.5*(v(o5p)+v(o5n))
 echo "integrator1_idd_ua = $&idd1"
 echo "integrator2_idd_ua = $&idd2"
+echo "integrator1_crossed_idd_ua = $&idd5"
 echo "integrator1_output_cm_v = $&vocm1"
 echo "integrator2_output_cm_v = $&vocm2"
+echo "integrator1_crossed_output_cm_v = $&vocm5"
 
 * differential mode, voltage then current injection
 alter vt1p ac = 0.5
@@ -343,6 +464,10 @@ alter vt3p ac = 0.5
 alter vt3n ac = -0.5
 alter vt4p ac = 0.5
 alter vt4n ac = -0.5
+alter vt5p ac = 0.5
+alter vt5n ac = -0.5
+alter vt6p ac = 0.5
+alter vt6n ac = -0.5
 ac dec 40 10 1g
 let va3 = v(s3p)-v(s3n)
 let ja3 = i(vt3p)-i(vt3n)
@@ -352,12 +477,19 @@ let va1 = v(s1p)-v(s1n)
 let ja1 = i(vt1p)-i(vt1n)
 let va2 = v(s2p)-v(s2n)
 let ja2 = i(vt2p)-i(vt2n)
-let gain1 = db((v(o1p)-v(o1n))/(v(g1p)-v(g1n)))
+let va5 = v(s5p)-v(s5n)
+let ja5 = i(vt5p)-i(vt5n)
+let va6 = v(s6p)-v(s6n)
+let ja6 = i(vt6p)-i(vt6n)
+let gain1 = db((v(o1p)-v(o1n))/(v(xchop1.gp)-v(xchop1.gn)))
 let gain2 = db((v(o2p)-v(o2n))/(v(g2p)-v(g2n)))
+let gain5 = db((v(o5p)-v(o5n))/(v(xchop5.gp)-v(xchop5.gn)))
 meas ac dcgain1 find gain1 at=20
 meas ac dcgain2 find gain2 at=20
+meas ac dcgain5 find gain5 at=20
 set gainvalue1 = "$&dcgain1"
 set gainvalue2 = "$&dcgain2"
+set gainvalue5 = "$&dcgain5"
 alter vt1p ac = 0
 alter vt1n ac = 0
 alter vt2p ac = 0
@@ -366,6 +498,10 @@ alter vt3p ac = 0
 alter vt3n ac = 0
 alter vt4p ac = 0
 alter vt4n ac = 0
+alter vt5p ac = 0
+alter vt5n ac = 0
+alter vt6p ac = 0
+alter vt6n ac = 0
 alter it3p ac = 0.5
 alter it3n ac = -0.5
 alter it4p ac = 0.5
@@ -374,6 +510,10 @@ alter it1p ac = 0.5
 alter it1n ac = -0.5
 alter it2p ac = 0.5
 alter it2n ac = -0.5
+alter it5p ac = 0.5
+alter it5n ac = -0.5
+alter it6p ac = 0.5
+alter it6n ac = -0.5
 ac dec 40 10 1g
 let vb1 = v(s1p)-v(s1n)
 let jb1 = i(vt1p)-i(vt1n)
@@ -383,6 +523,10 @@ let vb3 = v(s3p)-v(s3n)
 let jb3 = i(vt3p)-i(vt3n)
 let vb4 = v(s4p)-v(s4n)
 let jb4 = i(vt4p)-i(vt4n)
+let vb5 = v(s5p)-v(s5n)
+let jb5 = i(vt5p)-i(vt5n)
+let vb6 = v(s6p)-v(s6n)
+let jb6 = i(vt6p)-i(vt6n)
 alter it3p ac = 0
 alter it3n ac = 0
 alter it4p ac = 0
@@ -391,12 +535,18 @@ alter it1p ac = 0
 alter it1n ac = 0
 alter it2p ac = 0
 alter it2n ac = 0
+alter it5p ac = 0
+alter it5n ac = 0
+alter it6p ac = 0
+alter it6n ac = 0
 
 * common mode, voltage then current injection
 alter vt1c ac = 1
 alter vt2c ac = 1
 alter vt3c ac = 1
 alter vt4c ac = 1
+alter vt5c ac = 1
+alter vt6c ac = 1
 ac dec 40 10 1g
 let vc3 = v(c3n)
 let jc3 = i(vt3c)
@@ -406,14 +556,22 @@ let vc1 = v(c1n)
 let jc1 = i(vt1c)
 let vc2 = v(c2n)
 let jc2 = i(vt2c)
+let vc5 = v(c5n)
+let jc5 = i(vt5c)
+let vc6 = v(c6n)
+let jc6 = i(vt6c)
 alter vt1c ac = 0
 alter vt2c ac = 0
 alter vt3c ac = 0
 alter vt4c ac = 0
+alter vt5c ac = 0
+alter vt6c ac = 0
 alter it1c ac = 1
 alter it2c ac = 1
 alter it3c ac = 1
 alter it4c ac = 1
+alter it5c ac = 1
+alter it6c ac = 1
 ac dec 40 10 1g
 let vd3 = v(c3n)
 let jd3 = i(vt3c)
@@ -423,91 +581,141 @@ let vd1 = v(c1n)
 let jd1 = i(vt1c)
 let vd2 = v(c2n)
 let jd2 = i(vt2c)
+let vd5 = v(c5n)
+let jd5 = i(vt5c)
+let vd6 = v(c6n)
+let jd6 = i(vt6c)
 
 * loop gains, positive at DC for negative feedback
 let dm1 = -1/(1-1/(2*(ac1.ja1*ac2.vb1-ac1.va1*ac2.jb1)+ac1.va1+ac2.jb1))
 let dm2 = -1/(1-1/(2*(ac1.ja2*ac2.vb2-ac1.va2*ac2.jb2)+ac1.va2+ac2.jb2))
+let dm5 = -1/(1-1/(2*(ac1.ja5*ac2.vb5-ac1.va5*ac2.jb5)+ac1.va5+ac2.jb5))
 let cm1 = -1/(1-1/(2*(ac3.jc1*vd1-ac3.vc1*jd1)+ac3.vc1+jd1))
 let cm2 = -1/(1-1/(2*(ac3.jc2*vd2-ac3.vc2*jd2)+ac3.vc2+jd2))
+let cm5 = -1/(1-1/(2*(ac3.jc5*vd5-ac3.vc5*jd5)+ac3.vc5+jd5))
 let mdm1 = db(dm1)
 let mdm2 = db(dm2)
+let mdm5 = db(dm5)
 let mcm1 = db(cm1)
 let mcm2 = db(cm2)
+let mcm5 = db(cm5)
 let pdm1 = 180 + 180/pi*cph(dm1)
 let pdm2 = 180 + 180/pi*cph(dm2)
+let pdm5 = 180 + 180/pi*cph(dm5)
 let pcm1 = 180 + 180/pi*cph(cm1)
 let pcm2 = 180 + 180/pi*cph(cm2)
+let pcm5 = 180 + 180/pi*cph(cm5)
 meas ac ugfdm1 when mdm1=0
 meas ac pmdm1 find pdm1 when mdm1=0
 meas ac ugfdm2 when mdm2=0
 meas ac pmdm2 find pdm2 when mdm2=0
+meas ac ugfdm5 when mdm5=0
+meas ac pmdm5 find pdm5 when mdm5=0
 meas ac ugfcm1 when mcm1=0
 meas ac pmcm1 find pcm1 when mcm1=0
 meas ac ugfcm2 when mcm2=0
 meas ac pmcm2 find pcm2 when mcm2=0
+meas ac ugfcm5 when mcm5=0
+meas ac pmcm5 find pcm5 when mcm5=0
 let dm3 = -1/(1-1/(2*(ac1.ja3*ac2.vb3-ac1.va3*ac2.jb3)+ac1.va3+ac2.jb3))
 let dm4 = -1/(1-1/(2*(ac1.ja4*ac2.vb4-ac1.va4*ac2.jb4)+ac1.va4+ac2.jb4))
+let dm6 = -1/(1-1/(2*(ac1.ja6*ac2.vb6-ac1.va6*ac2.jb6)+ac1.va6+ac2.jb6))
 let cm3 = -1/(1-1/(2*(ac3.jc3*vd3-ac3.vc3*jd3)+ac3.vc3+jd3))
 let cm4 = -1/(1-1/(2*(ac3.jc4*vd4-ac3.vc4*jd4)+ac3.vc4+jd4))
+let cm6 = -1/(1-1/(2*(ac3.jc6*vd6-ac3.vc6*jd6)+ac3.vc6+jd6))
 let mdm3 = db(dm3)
 let mdm4 = db(dm4)
+let mdm6 = db(dm6)
 let mcm3 = db(cm3)
 let mcm4 = db(cm4)
+let mcm6 = db(cm6)
 let pdm3 = 180 + 180/pi*cph(dm3)
 let pdm4 = 180 + 180/pi*cph(dm4)
+let pdm6 = 180 + 180/pi*cph(dm6)
 let pcm3 = 180 + 180/pi*cph(cm3)
 let pcm4 = 180 + 180/pi*cph(cm4)
+let pcm6 = 180 + 180/pi*cph(cm6)
 meas ac pmdm3 find pdm3 when mdm3=0
 meas ac pmdm4 find pdm4 when mdm4=0
+meas ac pmdm6 find pdm6 when mdm6=0
 meas ac pmcm3 find pcm3 when mcm3=0
 meas ac pmcm4 find pcm4 when mcm4=0
+meas ac pmcm6 find pcm6 when mcm6=0
 meas ac ugfdm3 when mdm3=0
 meas ac ugfdm4 when mdm4=0
+meas ac ugfdm6 when mdm6=0
 let udm3 = ugfdm3/1e6
 let udm4 = ugfdm4/1e6
+let udm6 = ugfdm6/1e6
 let udm1 = ugfdm1/1e6
 let udm2 = ugfdm2/1e6
+let udm5 = ugfdm5/1e6
 let ucm1 = ugfcm1/1e6
 let ucm2 = ugfcm2/1e6
+let ucm5 = ugfcm5/1e6
 echo "integrator_phase_margin_deg = $&pmdm1"
 echo "integrator_phase_margin_deg = $&pmcm1"
+echo "integrator_phase_margin_deg = $&pmdm5"
+echo "integrator_phase_margin_deg = $&pmcm5"
 echo "integrator_phase_margin_deg = $&pmdm2"
 echo "integrator_phase_margin_deg = $&pmcm2"
 echo "integrator1_dm_phase_margin_deg = $&pmdm1"
 echo "integrator1_cm_phase_margin_deg = $&pmcm1"
+echo "integrator1_crossed_dm_phase_margin_deg = $&pmdm5"
+echo "integrator1_crossed_cm_phase_margin_deg = $&pmcm5"
 echo "integrator2_dm_phase_margin_deg = $&pmdm2"
 echo "integrator2_cm_phase_margin_deg = $&pmcm2"
 echo "integrator1_dm_ugf_mhz = $&udm1"
 echo "integrator1_cm_ugf_mhz = $&ucm1"
+echo "integrator1_crossed_dm_ugf_mhz = $&udm5"
+echo "integrator1_crossed_cm_ugf_mhz = $&ucm5"
 echo "integrator2_dm_ugf_mhz = $&udm2"
 echo "integrator2_cm_ugf_mhz = $&ucm2"
 echo "integrator1_hold_dm_phase_margin_deg = $&pmdm3"
 echo "integrator1_hold_cm_phase_margin_deg = $&pmcm3"
+echo "integrator1_crossed_hold_dm_phase_margin_deg = $&pmdm6"
+echo "integrator1_crossed_hold_cm_phase_margin_deg = $&pmcm6"
 echo "integrator2_hold_dm_phase_margin_deg = $&pmdm4"
 echo "integrator2_hold_cm_phase_margin_deg = $&pmcm4"
 echo "integrator1_hold_dm_ugf_mhz = $&udm3"
+echo "integrator1_crossed_hold_dm_ugf_mhz = $&udm6"
 echo "integrator2_hold_dm_ugf_mhz = $&udm4"
 echo "integrator1_dc_gain_db = $gainvalue1"
+echo "integrator1_crossed_dc_gain_db = $gainvalue5"
 echo "integrator2_dc_gain_db = $gainvalue2"
 
 * SETTLING OF THE LARGEST TRANSFER STEP
 * The transfer phase lasts about 480 ns less the non-overlap, and the step
-* starts at 100 ns, so the output is read at 560 ns.
+* starts at 100 ns, so the output is read at 560 ns. The 1 Gohm DC paths of
+* the first integrator discharge it by about 600 V/s, so its settled value at
+* 560 ns is extrapolated back from the straight tail between 2 and 3 us.
 tran 1n 3u
 let d1 = v(o1p)-v(o1n)
 let d2 = v(o2p)-v(o2n)
+let d5 = v(o5p)-v(o5n)
 meas tran d1start find d1 at=95n
 meas tran d1end find d1 at=560n
+meas tran d1late find d1 at=2u
 meas tran d1final find d1 at=3u
 meas tran d2start find d2 at=95n
 meas tran d2end find d2 at=560n
 meas tran d2final find d2 at=3u
-let step1 = d1final-d1start
+meas tran d5start find d5 at=95n
+meas tran d5end find d5 at=560n
+meas tran d5late find d5 at=2u
+meas tran d5final find d5 at=3u
+let d1settled = d1late-(d1final-d1late)*1.44
+let d5settled = d5late-(d5final-d5late)*1.44
+let step1 = d1settled-d1start
 let step2 = d2final-d2start
-let err1 = abs(d1end-d1final)/abs(step1)*1e6
+let step5 = d5settled-d5start
+let err1 = abs(d1end-d1settled)/abs(step1)*1e6
 let err2 = abs(d2end-d2final)/abs(step2)*1e6
+let err5 = abs(d5end-d5settled)/abs(step5)*1e6
 echo "integrator1_step_v = $&step1"
 echo "integrator1_settling_error_ppm = $&err1"
+echo "integrator1_crossed_step_v = $&step5"
+echo "integrator1_crossed_settling_error_ppm = $&err5"
 echo "integrator2_step_v = $&step2"
 echo "integrator2_settling_error_ppm = $&err2"
 

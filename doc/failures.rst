@@ -276,11 +276,41 @@ Chopper switch capacitance slows P2 settling
    4u/8u output switches raised the first integrator's settling error at
    560 ns from 5358 to 6766 ppm at tt, because the amplifier slews and every
    femtofarad on its nodes counts. 2u/4u switches give 6008 ppm (scratch
-   stability deck with the switches). The committed stability bench does
-   not yet carry the chopper switches in the first integrator's loops; in
-   the scratch deck the margins stayed at 86 degrees or more at tt and
-   slow_cold, and its fast_hot operating point was not found within 10
-   minutes.
+   stability deck with the switches). The stability bench now carries both
+   choppers and their control in the first integrator's loops, straight and
+   crossed. It reads 6164, 5675 and 8830 ppm at tt, slow_cold and fast_hot,
+   against 5358, 5127 and 7555 ppm without the switches, and the P2 margins
+   of the chopped loops are 85.6 degrees or more (``signoff sim
+   signoff/pautherm.toml stability`` at each corner, schematic, faster
+   ngspice build). The two states read the same to five digits, because the
+   schematic has no mismatch and the swap maps the loop onto itself.
+
+Summing nodes pulled to a rail by chopper leakage
+   With the switches in the loop, the fast_hot operating point held the first
+   integrator's gates at 3.55 V and its outputs at 0.13 V. The input chopper's
+   junctions leak about 75 pA into each summing node at 125 C, and the bench's
+   1 TΩ DC path turned that into volts. The chopped loops now use 1 GΩ, as on
+   CMC, which leaves 75 mV. The path discharges the integrator by about
+   600 V/s, so the settling figure extrapolates the settled value at 560 ns
+   from the tail between 2 and 3 µs. Read at 3 µs it came out 2400 ppm low at tt.
+
+Chopper latch in the operating point
+   In P2 the chopper control is a latch, so with P1 low the operating point has
+   a metastable solution besides the two states. At fast_hot gmin stepping
+   found it, with every gate line near 1.66 V and about 1.3 mA through each
+   control, and at tt, with the 1 TΩ paths still in place, no method
+   converged. Nodesets on the latch did not hold. The first gmin step puts
+   1 mS on every node, which collapses the latch, and the runs ended in either
+   state or failed. The control of the P2 loops now sees P1 high in the operating point and the AC
+   runs, which sets the state that the previous P1 would leave, and P1 falls
+   at 50 ns in the settling run, so the latch holds through the step.
+
+Cross-coupled control stalls gmin stepping
+   With P1 high the control has one solution, yet the slow_cold operating
+   point still failed. The control alone fails both gmin methods and needs
+   source stepping, and without its cross-coupling it converges at once. A
+   nodeset on both gate outputs of every control lets the whole deck converge
+   by dynamic gmin stepping at all three corners.
 
 VCM buffer deck
    The stability deck first failed with an unknown vcm_buffer_amplifier,
