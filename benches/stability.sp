@@ -178,35 +178,32 @@ ib2 vdda ota_ib2 2u
 rib2 vdda ota_ib2 100meg
 
 * CHOPPED FIRST INTEGRATOR
-* The amplifier with its CMFB, both choppers and their control, wired as in
+* The amplifier with its CMFB and both choppers, wired as in
 * sd_first_integrator. The CMFB loop is brought out at CMC (steered sinks) and
-* CMS (fixed capacitors) for the opening. SET is the control's P1 input.
-.subckt chopped_amplifier VDD VSS SP SN OP ON CMC CMS IB VCM P1 P1B P2 P2B SET CHOPH CHOPHB
+* CMS (fixed capacitors) for the opening.
+.subckt chopped_amplifier VDD VSS SP SN OP ON CMC CMS IB VCM P1 P1B P2 P2B STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB
 xamplifier VDD VSS GP GN DP DN IB CMC integrator_ota_amplifier mult=2
 xcmfb VDD VSS DP DN CMS VCM IB P1 P1B P2 P2B integrator_ota_cmfb
 xchopin SN SP GP GN VDD VSS STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB sd_chopper
 xchopout DP DN OP ON VDD VSS STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper
-xchopctl VDD VSS SET CHOPH CHOPHB STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper_control
 cwgp GP VSS 10f
 cwgn GN VSS 10f
 cwdp DP VSS 10f
 cwdn DN VSS 10f
 .ends chopped_amplifier
 
-* CHOPPER STATE
-* Straight in loops 1 and 3, crossed in 5 and 6. With P1 low the control's
-* latch also has a metastable operating point, with every gate line near
-* VDD/2, and gmin stepping finds it or either state, because its first 1 mS
-* step erases any nodeset. The control of the P2 loops therefore sees P1 high,
-* which sets the state as the previous P1 does, until P1 falls at 50 ns in the
-* settling run. Gmin stepping still stalls on the cross-coupled gates at
-* slow_cold, so both gate outputs are nodeset.
+* CHOPPER CONTROL
+* One control holds the straight state for loops 1 and 3 and one the crossed
+* state for loop 5. They only hold static levels here, so sharing one between
+* two loops changes nothing but run time. With P1 low the control's latch also
+* has a metastable operating point, with every gate line near VDD/2, and gmin
+* stepping finds it or either state, because its first 1 mS step erases any
+* nodeset. The controls therefore see P1 high, which sets the state as the
+* previous P1 does, until P1 falls at 50 ns in the settling run. Gmin stepping
+* still stalls on the cross-coupled gates at slow_cold, so both gate outputs
+* are nodeset.
 vchopper_p1 chopper_p1_source 0 pwl(0 {vdd} 50n {vdd} 52n 0)
 rchopper_p1 chopper_p1_source chopper_p1 1k
-.nodeset v(xchop1.xchopctl.straight_aoi)={vdd} v(xchop1.xchopctl.crossed_aoi)=0
-.nodeset v(xchop3.xchopctl.straight_aoi)={vdd} v(xchop3.xchopctl.crossed_aoi)=0
-.nodeset v(xchop5.xchopctl.straight_aoi)=0 v(xchop5.xchopctl.crossed_aoi)={vdd}
-.nodeset v(xchop6.xchopctl.straight_aoi)=0 v(xchop6.xchopctl.crossed_aoi)={vdd}
 vchoph_low choph_low_source 0 0
 vchophb_low chophb_low_source 0 {vdd}
 rchoph_low choph_low_source choph_low 1k
@@ -215,9 +212,13 @@ vchoph_high choph_high_source 0 {vdd}
 vchophb_high chophb_high_source 0 0
 rchoph_high choph_high_source choph_high 1k
 rchophb_high chophb_high_source chophb_high 1k
+xcontrol_low vdd1 0 chopper_p1 choph_low chophb_low low_straight_in low_straight_inb low_crossed_in low_crossed_inb low_straight_out low_straight_outb low_crossed_out low_crossed_outb sd_chopper_control
+xcontrol_high vdd5 0 chopper_p1 choph_high chophb_high high_straight_in high_straight_inb high_crossed_in high_crossed_inb high_straight_out high_straight_outb high_crossed_out high_crossed_outb sd_chopper_control
+.nodeset v(xcontrol_low.straight_aoi)={vdd} v(xcontrol_low.crossed_aoi)=0
+.nodeset v(xcontrol_high.straight_aoi)=0 v(xcontrol_high.crossed_aoi)={vdd}
 
 * FIRST INTEGRATOR
-xchop1 vdd1 0 y1p y1n o1p o1n c1g c1n ota_ib1 vcm p1 p1b p2 p2b chopper_p1 choph_low chophb_low chopped_amplifier
+xchop1 vdd1 0 y1p y1n o1p o1n c1g c1n ota_ib1 vcm p1 p1b p2 p2b low_straight_in low_straight_inb low_crossed_in low_crossed_inb low_straight_out low_straight_outb low_crossed_out low_crossed_outb chopped_amplifier
 
 * loop openings, between the summing nodes and the input chopper
 vt1p s1p y1p dc 0 ac 0
@@ -272,7 +273,7 @@ vref1n ref1n 0 pwl(0 1.2 100n 1.2 102n 0)
 vdd5 vdd5 0 {vdd}
 ib5 vdda ota_ib5 2u
 rib5 vdda ota_ib5 100meg
-xchop5 vdd5 0 y5p y5n o5p o5n c5g c5n ota_ib5 vcm p1 p1b p2 p2b chopper_p1 choph_high chophb_high chopped_amplifier
+xchop5 vdd5 0 y5p y5n o5p o5n c5g c5n ota_ib5 vcm p1 p1b p2 p2b high_straight_in high_straight_inb high_crossed_in high_crossed_inb high_straight_out high_straight_outb high_crossed_out high_crossed_outb chopped_amplifier
 
 * loop openings, between the summing nodes and the input chopper
 vt5p s5p y5p dc 0 ac 0
@@ -366,7 +367,7 @@ rib3 vdda ota_ib3 100meg
 ib4 vdda ota_ib4 2u
 rib4 vdda ota_ib4 100meg
 
-xchop3 vdd3 0 y3p y3n o3p o3n c3g c3n ota_ib3 vcm h1 h1b h2 h2b h1 choph_low chophb_low chopped_amplifier
+xchop3 vdd3 0 y3p y3n o3p o3n c3g c3n ota_ib3 vcm h1 h1b h2 h2b low_straight_in low_straight_inb low_crossed_in low_crossed_inb low_straight_out low_straight_outb low_crossed_out low_crossed_outb chopped_amplifier
 vt3p s3p y3p dc 0 ac 0
 vt3n s3n y3n dc 0 ac 0
 vt3c c3n c3g dc 0 ac 0
@@ -389,34 +390,6 @@ rdc3p o3p s3p 1g
 rdc3n o3n s3n 1g
 bcm3 c3dc 0 v=v(ota_ib3)+0.5*(v(o3p)+v(o3n))-v(vcm)
 rcmdc3 c3dc c3n 1e9
-
-* crossed
-vdd6 vdd6 0 {vdd}
-ib6 vdda ota_ib6 2u
-rib6 vdda ota_ib6 100meg
-xchop6 vdd6 0 y6p y6n o6p o6n c6g c6n ota_ib6 vcm h1 h1b h2 h2b h1 choph_high chophb_high chopped_amplifier
-vt6p s6p y6p dc 0 ac 0
-vt6n s6n y6n dc 0 ac 0
-vt6c c6n c6g dc 0 ac 0
-it6p 0 s6p dc 0 ac 0
-it6n 0 s6n dc 0 ac 0
-it6c 0 c6n dc 0 ac 0
-xcint6p o6p s6p cap_cmim w={unit} l={unit} m=4
-xcint6n o6n s6n cap_cmim w={unit} l={unit} m=4
-* open plate switches and wire
-cw6sp s6p 0 40f
-cw6sn s6n 0 40f
-cw6op o6p 0 40f
-cw6on o6n 0 40f
-* second integrator's sampling capacitors through their switches
-rs6p o6p l6p 3k
-rs6n o6n l6n 3k
-xcs6p l6p vcm cap_cmim w={unit} l={unit} m=2
-xcs6n l6n vcm cap_cmim w={unit} l={unit} m=2
-rdc6p o6p s6p 1g
-rdc6n o6n s6n 1g
-bcm6 c6dc 0 v=v(ota_ib6)+0.5*(v(o6p)+v(o6n))-v(vcm)
-rcmdc6 c6dc c6n 1e9
 
 xa4 vdd4 0 g4p g4n o4p o4n ota_ib4 c4g integrator_ota_amplifier mult=1
 xc4 vdd4 0 o4p o4n c4n vcm ota_ib4 h1 h1b h2 h2b integrator_ota_cmfb
@@ -466,8 +439,6 @@ alter vt4p ac = 0.5
 alter vt4n ac = -0.5
 alter vt5p ac = 0.5
 alter vt5n ac = -0.5
-alter vt6p ac = 0.5
-alter vt6n ac = -0.5
 ac dec 40 10 1g
 let va3 = v(s3p)-v(s3n)
 let ja3 = i(vt3p)-i(vt3n)
@@ -479,8 +450,6 @@ let va2 = v(s2p)-v(s2n)
 let ja2 = i(vt2p)-i(vt2n)
 let va5 = v(s5p)-v(s5n)
 let ja5 = i(vt5p)-i(vt5n)
-let va6 = v(s6p)-v(s6n)
-let ja6 = i(vt6p)-i(vt6n)
 let gain1 = db((v(o1p)-v(o1n))/(v(xchop1.gp)-v(xchop1.gn)))
 let gain2 = db((v(o2p)-v(o2n))/(v(g2p)-v(g2n)))
 let gain5 = db((v(o5p)-v(o5n))/(v(xchop5.gp)-v(xchop5.gn)))
@@ -500,8 +469,6 @@ alter vt4p ac = 0
 alter vt4n ac = 0
 alter vt5p ac = 0
 alter vt5n ac = 0
-alter vt6p ac = 0
-alter vt6n ac = 0
 alter it3p ac = 0.5
 alter it3n ac = -0.5
 alter it4p ac = 0.5
@@ -512,8 +479,6 @@ alter it2p ac = 0.5
 alter it2n ac = -0.5
 alter it5p ac = 0.5
 alter it5n ac = -0.5
-alter it6p ac = 0.5
-alter it6n ac = -0.5
 ac dec 40 10 1g
 let vb1 = v(s1p)-v(s1n)
 let jb1 = i(vt1p)-i(vt1n)
@@ -525,8 +490,6 @@ let vb4 = v(s4p)-v(s4n)
 let jb4 = i(vt4p)-i(vt4n)
 let vb5 = v(s5p)-v(s5n)
 let jb5 = i(vt5p)-i(vt5n)
-let vb6 = v(s6p)-v(s6n)
-let jb6 = i(vt6p)-i(vt6n)
 alter it3p ac = 0
 alter it3n ac = 0
 alter it4p ac = 0
@@ -537,8 +500,6 @@ alter it2p ac = 0
 alter it2n ac = 0
 alter it5p ac = 0
 alter it5n ac = 0
-alter it6p ac = 0
-alter it6n ac = 0
 
 * common mode, voltage then current injection
 alter vt1c ac = 1
@@ -546,7 +507,6 @@ alter vt2c ac = 1
 alter vt3c ac = 1
 alter vt4c ac = 1
 alter vt5c ac = 1
-alter vt6c ac = 1
 ac dec 40 10 1g
 let vc3 = v(c3n)
 let jc3 = i(vt3c)
@@ -558,20 +518,16 @@ let vc2 = v(c2n)
 let jc2 = i(vt2c)
 let vc5 = v(c5n)
 let jc5 = i(vt5c)
-let vc6 = v(c6n)
-let jc6 = i(vt6c)
 alter vt1c ac = 0
 alter vt2c ac = 0
 alter vt3c ac = 0
 alter vt4c ac = 0
 alter vt5c ac = 0
-alter vt6c ac = 0
 alter it1c ac = 1
 alter it2c ac = 1
 alter it3c ac = 1
 alter it4c ac = 1
 alter it5c ac = 1
-alter it6c ac = 1
 ac dec 40 10 1g
 let vd3 = v(c3n)
 let jd3 = i(vt3c)
@@ -583,8 +539,6 @@ let vd2 = v(c2n)
 let jd2 = i(vt2c)
 let vd5 = v(c5n)
 let jd5 = i(vt5c)
-let vd6 = v(c6n)
-let jd6 = i(vt6c)
 
 * loop gains, positive at DC for negative feedback
 let dm1 = -1/(1-1/(2*(ac1.ja1*ac2.vb1-ac1.va1*ac2.jb1)+ac1.va1+ac2.jb1))
@@ -619,34 +573,24 @@ meas ac ugfcm5 when mcm5=0
 meas ac pmcm5 find pcm5 when mcm5=0
 let dm3 = -1/(1-1/(2*(ac1.ja3*ac2.vb3-ac1.va3*ac2.jb3)+ac1.va3+ac2.jb3))
 let dm4 = -1/(1-1/(2*(ac1.ja4*ac2.vb4-ac1.va4*ac2.jb4)+ac1.va4+ac2.jb4))
-let dm6 = -1/(1-1/(2*(ac1.ja6*ac2.vb6-ac1.va6*ac2.jb6)+ac1.va6+ac2.jb6))
 let cm3 = -1/(1-1/(2*(ac3.jc3*vd3-ac3.vc3*jd3)+ac3.vc3+jd3))
 let cm4 = -1/(1-1/(2*(ac3.jc4*vd4-ac3.vc4*jd4)+ac3.vc4+jd4))
-let cm6 = -1/(1-1/(2*(ac3.jc6*vd6-ac3.vc6*jd6)+ac3.vc6+jd6))
 let mdm3 = db(dm3)
 let mdm4 = db(dm4)
-let mdm6 = db(dm6)
 let mcm3 = db(cm3)
 let mcm4 = db(cm4)
-let mcm6 = db(cm6)
 let pdm3 = 180 + 180/pi*cph(dm3)
 let pdm4 = 180 + 180/pi*cph(dm4)
-let pdm6 = 180 + 180/pi*cph(dm6)
 let pcm3 = 180 + 180/pi*cph(cm3)
 let pcm4 = 180 + 180/pi*cph(cm4)
-let pcm6 = 180 + 180/pi*cph(cm6)
 meas ac pmdm3 find pdm3 when mdm3=0
 meas ac pmdm4 find pdm4 when mdm4=0
-meas ac pmdm6 find pdm6 when mdm6=0
 meas ac pmcm3 find pcm3 when mcm3=0
 meas ac pmcm4 find pcm4 when mcm4=0
-meas ac pmcm6 find pcm6 when mcm6=0
 meas ac ugfdm3 when mdm3=0
 meas ac ugfdm4 when mdm4=0
-meas ac ugfdm6 when mdm6=0
 let udm3 = ugfdm3/1e6
 let udm4 = ugfdm4/1e6
-let udm6 = ugfdm6/1e6
 let udm1 = ugfdm1/1e6
 let udm2 = ugfdm2/1e6
 let udm5 = ugfdm5/1e6
@@ -673,12 +617,9 @@ echo "integrator2_dm_ugf_mhz = $&udm2"
 echo "integrator2_cm_ugf_mhz = $&ucm2"
 echo "integrator1_hold_dm_phase_margin_deg = $&pmdm3"
 echo "integrator1_hold_cm_phase_margin_deg = $&pmcm3"
-echo "integrator1_crossed_hold_dm_phase_margin_deg = $&pmdm6"
-echo "integrator1_crossed_hold_cm_phase_margin_deg = $&pmcm6"
 echo "integrator2_hold_dm_phase_margin_deg = $&pmdm4"
 echo "integrator2_hold_cm_phase_margin_deg = $&pmcm4"
 echo "integrator1_hold_dm_ugf_mhz = $&udm3"
-echo "integrator1_crossed_hold_dm_ugf_mhz = $&udm6"
 echo "integrator2_hold_dm_ugf_mhz = $&udm4"
 echo "integrator1_dc_gain_db = $gainvalue1"
 echo "integrator1_crossed_dc_gain_db = $gainvalue5"

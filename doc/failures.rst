@@ -282,7 +282,7 @@ Chopper switch capacitance slows P2 settling
    against 5358, 5127 and 7555 ppm without the switches, and the P2 margins
    of the chopped loops are 85.6 degrees or more (``signoff sim
    signoff/pautherm.toml stability`` at each corner, schematic, faster
-   ngspice build). The two states read the same to five digits, because the
+   ngspice build). The two states agree within 0.01 degree, because the
    schematic has no mismatch and the swap maps the loop onto itself.
 
 Summing nodes pulled to a rail by chopper leakage
@@ -292,7 +292,8 @@ Summing nodes pulled to a rail by chopper leakage
    1 TΩ DC path turned that into volts. The chopped loops now use 1 GΩ, as on
    CMC, which leaves 75 mV. The path discharges the integrator by about
    600 V/s, so the settling figure extrapolates the settled value at 560 ns
-   from the tail between 2 and 3 µs. Read at 3 µs it came out 2400 ppm low at tt.
+   from the tail between 2 and 3 µs. Read at 3 µs it came out 2400 ppm low
+   at tt.
 
 Chopper latch in the operating point
    In P2 the chopper control is a latch, so with P1 low the operating point has
@@ -301,9 +302,9 @@ Chopper latch in the operating point
    control, and at tt, with the 1 TΩ paths still in place, no method
    converged. Nodesets on the latch did not hold. The first gmin step puts
    1 mS on every node, which collapses the latch, and the runs ended in either
-   state or failed. The control of the P2 loops now sees P1 high in the operating point and the AC
-   runs, which sets the state that the previous P1 would leave, and P1 falls
-   at 50 ns in the settling run, so the latch holds through the step.
+   state or failed. The controls now see P1 high in the operating point and
+   the AC runs, which sets the state that the previous P1 would leave, and P1
+   falls at 50 ns in the settling run, so the latch holds through the step.
 
 Cross-coupled control stalls gmin stepping
    With P1 high the control has one solution, yet the slow_cold operating
@@ -311,6 +312,15 @@ Cross-coupled control stalls gmin stepping
    source stepping, and without its cross-coupling it converges at once. A
    nodeset on both gate outputs of every control lets the whole deck converge
    by dynamic gmin stepping at all three corners.
+
+Run time of the chopped stability deck
+   With a control for each chopped loop and a crossed copy of the hold loop,
+   the slow_cold run took 604 s of CPU against 399 s without the switches,
+   the two decks run side by side in the stock ngspice build. The four
+   controls alone added 160 transistors. The straight loops now share one
+   control, the crossed P2 loop has the other, and the hold loop is chopped
+   in the straight state only, which gives 446 s against 396 s in the same
+   comparison.
 
 VCM buffer deck
    The stability deck first failed with an unknown vcm_buffer_amplifier,
