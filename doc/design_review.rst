@@ -213,9 +213,8 @@ are from the schematic.
      - chopper_residual row of the project's own (1.07 µV worst); one
        conversion at tt with a fixed mismatch seed, with and without
        chopping (doc/failures.rst); the model's untrimmed spread waits for
-       the model. The stability bench's integrator loop does not contain
-       the chopper switches yet, so their poles are not in the
-       integrator_stability row.
+       the model. The stability bench's integrator loops contain the
+       chopper switches (entry T1 of the next table).
    * - T2
      - Trim noise taken at 1σ.
      - serious
@@ -257,3 +256,111 @@ are from the schematic.
        the three corners. The decimator in the run waits for the decimator.
      - vcm_buffer_stability row of the project's own; the decimator part
        is pending
+
+Review of the transient and of ICORR under mismatch
+---------------------------------------------------
+
+The conversion deck was run again on a clean clone of 833fd2c and on
+scratch copies of it, at the three corners, at tt and 85 °C and with
+fixed mismatch seeds (W1 to W3). The changed ICORR plan was then read by
+one reviewer who had only the specification and the changed plan, and
+who worked cases by hand (I1 to I3). Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 28 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The whole-chain transient is fragile. At tt and 85 °C it stopped
+       at 3.01 µs of the supply ramp with "The temperature limiting
+       function received NaN" and "Timestep too small" in Qa. Every
+       looser tolerance stopped it 12.5 to 18 ns after a CLK edge. With
+       every npn13G2 of the core on the kit's self-heating, slow_cold
+       stopped at 52.5 µs.
+     - serious
+     - The NaN is made inside the kit's compiled PSP model, which takes
+       the log of a negative ratio at a Newton iteration that starts far
+       from the answer, and ngspice never clears it from the solution
+       (doc/failures.rst, "Whole-chain transient stalls in a NaN"). The
+       npn13G2 that names the stall only detects it. The conversion deck
+       starts CLK once VDD has ramped, marks each non-overlap gap with
+       breakpoints and keeps reltol at 1e-4. Every npn13G2 of dvbe_core
+       now runs with the kit's self-heating and no dtemp.
+     - conversion rows at the three corners; ``make sweep`` (tt at five
+       temperatures, two mismatch samples) in doc/corners.rst
+   * - W2
+     - The transient is expensive: 47.5 minutes in the stock ngspice
+       build at tt, about 800 time points in each 1 µs period.
+     - serious
+     - CLK idle during the ramp, RST released at 18.02 µs and the ICORR
+       loop in MOS. Looser tolerances were measured and not adopted,
+       because each of them stopped some runs (doc/failures.rst).
+     - README CPU table, stock build; the 15-minute target is on the
+       pending list (cpu_conversion)
+   * - W3
+     - ICORR does not hold under mismatch. The BJT translinear loop rests
+       on single npn13G2 instances, each drawn with a 10 % area, so
+       ICORR spread by about 15 % rms and the core's nonlinearity
+       reached -216 mK in 10 fixed-seed samples.
+     - serious
+     - A weak-inversion NMOS translinear loop, whose ICORR as a fraction
+       of the core current spreads 2.7 % rms (the loop's own part
+       1.3 %). The single Q1 against eight Q2 units still spreads the
+       core's slope by about 5 % rms, about 60 mK peak to peak per sigma,
+       which no ICORR that is a fixed fraction of the core current
+       removes (doc/failures.rst, "Mismatch terms of the nonlinearity").
+     - nonlinearity_mismatch, on the pending list with its best figure
+   * - T1
+     - (closed) The stability bench's first-integrator loop did not
+       contain the chopper switches.
+     - serious
+     - The bench's first-integrator P2 loop now runs through both
+       sd_chopper instances and an sd_chopper_control, once straight and
+       once crossed, opened between the summing nodes and the input
+       chopper. The bench holds the controls' P1 input high for the
+       operating point and the AC runs, sets nodes of their
+       cross-coupled gates, and uses 1 GΩ paths on the chopped summing
+       nodes against the switches' leakage (doc/failures.rst). The
+       design is unchanged.
+     - integrator_stability at every corner, both chopper states,
+       differential and common mode: 86.5, 87.4 and 85.6 degrees worst
+       at tt, slow_cold and fast_hot (``signoff sim signoff/pautherm.toml
+       stability``, schematic)
+   * - I1
+     - The 10-sample mismatch row fails by the plan's own figures: the
+       slope term alone is about 60 mK peak to peak per sigma, so a
+       sample near 1.5 to 2 sigma crosses -75 mK, and the seeds are
+       fixed.
+     - serious
+     - None in this plan. The row stays unmet with its best figure. A
+       correction that follows the core's ΔVBE was tried on a scratch
+       design (attempt 6) and not adopted.
+     - nonlinearity_mismatch (pending)
+   * - I2
+     - The plan's text for the Ic reference (VBE/R2 plus a 1/16-unit
+       PTAT share) does not give a near-linear IC2/IC1 by hand, and
+       predicts a larger spread of ICORR's fraction (4.4 %) than the
+       2.7 % measured.
+     - moderate
+     - The text was incomplete, not the circuit: the simulated loop
+       meets the nonlinearity row at every corner (-18.7/+26.6 mK worst)
+       and ICORR over VR1 was measured over the samples. The plan's
+       paragraph is replaced by the measured figures.
+     - nonlinearity at every corner; the ICORR probe of the mismatch
+       note
+   * - I3
+     - The xmne servo is a feedback loop with no stability figure; a
+       hand estimate gives about 45 degrees at 10 MHz.
+     - moderate
+     - The loop is its own subcircuit (icorr_loop) with the servo gate
+       as a port, and the stability bench opens it there with Tian's
+       probes.
+     - icorr_servo_stability row of the project's own (at least 45
+       degrees; 67.4 degrees at fast_hot and 78.4 at slow_cold, with
+       3.4 to 4.3 MHz of crossover, in ``signoff sim
+       signoff/pautherm.toml icorr_loop``)

@@ -551,8 +551,8 @@ Conversion attempt 3: the revised input network
 Integrator 1 settles slower with 4 pF input capacitors
    The feedback factor of the first integrator in P2 fell from about 0.31 to
    0.19, and its unity-gain frequency to 2.3 MHz. The stability bench's
-   largest transfer step now leaves 5358 ppm at 560 ns at tt, 7555 ppm at
-   slow_cold and 5127 ppm at fast_hot, against 151 to 255 ppm before
+   largest transfer step now leaves 5358 ppm at 560 ns at tt, 5127 ppm at
+   slow_cold and 7555 ppm at fast_hot, against 151 to 255 ppm before
    (``signoff sim signoff/pautherm.toml stability``, with the reference
    capacitors on their own top-plate switches). The
    input and reference charges are transferred together and the residue is

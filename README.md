@@ -162,7 +162,7 @@ On a fresh machine, a conversion at the typical corner, with its reading:
 
     make reading
 
-It runs one whole-chain transient, about an hour on one thread.
+It runs one whole-chain transient, about 38 CPU minutes on one thread in the stock ngspice build.
 
 All tests, unit tests first and then the whole sign-off run:
 
