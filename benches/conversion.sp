@@ -29,10 +29,10 @@ rchop chop_source chop 50
 
 * GAP BREAKPOINTS
 * Each non-overlap gap ends on an RC-timed edge inside clock_gen, 12 to 22 ns after a
-* CLK edge, which no source marks. A step that has grown through the quiet gap meets
-* that edge, the Newton iteration diverges to NaN, and the simulator cannot recover
-* from it. The corners of these unloaded sources put a breakpoint every 2 ns from 8 to
-* 30 ns after each CLK edge.
+* CLK edge, which no source marks. A step that has grown through the quiet gap starts
+* the Newton iteration far from the answer there, where the kit's compiled MOS model
+* can return NaN, which the simulator never clears. The corners of these unloaded
+* sources put a breakpoint every 2 ns from 8 to 30 ns after each CLK edge.
 vgap1 gap1 0 pulse(0 1 10.008u 2n 2n 2n 500n)
 rgap1 gap1 0 1g
 vgap2 gap2 0 pulse(0 1 10.016u 2n 2n 2n 500n)

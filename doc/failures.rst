@@ -639,8 +639,8 @@ Whole-chain transient stalls in a NaN
      ("non-convergence, node vdd is nan" under ``set ngdebug``), and the
      clock generator and comparators alone stalled in the same way, with
      no npn13G2 in the deck. The first self-heating npn13G2 that reads
-     the solution prints the temperature message, because its limiter
-     is the only place that tests for NaN.
+     the solution prints the temperature message, because its thermal
+     limiter tests for NaN before the convergence test does.
    - Once the solution holds a NaN, every retry starts from it, so the
      step falls by eight each time down to 1.25e-20 s. The fault is the
      NaN, not the step.
@@ -658,13 +658,14 @@ Whole-chain transient stalls in a NaN
    - The NaN appears where a Newton iteration starts far from the
      answer: at the clock edges while VDD is still below its range, at
      the bias start-up, and at the RC-timed end of each non-overlap gap,
-     12 to 22 ns after a CLK edge, which no source marks. Every stall of
-     the sign-off and review runs falls in one of these places. A step
-     that has grown to several ns through the quiet gap meets that edge.
-   - Options that only move the failure: rshunt (1e12 passes a case
-     that 1e10 and 1e15 do not), KLU, pivtol and pivrel, gmin, itl4 of 5
-     or 30, method trap. Each changes the sequence of steps, and the NaN
-     then comes elsewhere.
+     12 to 22 ns after a CLK edge, which no source marks. Every stall we
+     examined, in the review's runs and in ours, falls in one of these
+     places. A step that has grown to several ns through the quiet gap
+     meets that edge.
+   - Options that only move the failure in our runs: rshunt (1e12
+     passes a case that 1e10 and 1e15 do not), KLU, pivtol and pivrel,
+     gmin, itl4 of 5 or 30. The review's runs add method trap. Each
+     changes the sequence of steps, and the NaN then comes elsewhere.
 
    The conversion deck now drives the chain as a host would and keeps
    the simulator away from those starts:
@@ -730,9 +731,14 @@ Whole-chain transient over its CPU target
    The deck therefore keeps reltol 1e-4 and the 10 ns step limit. With
    CLK idle during the ramp, RST released at 18.02 µs instead of 25.02 µs
    and the gap breakpoints, a whole tt run takes 120,932 accepted points
-   against 168,037, and STOCK_CPU in the stock build. The 15-minute target is
-   not met. It needs looser step control, which the compiled model's NaN
-   does not allow today, or fewer devices switching at each edge.
+   against 168,037. In the sign-off run of 0d91ed9 (stock build, .ci/run
+   on a clean clone) it took 20.0 CPU minutes (1202 s). The same run took
+   37.5 CPU minutes (2,249 s of user time, /usr/bin/time around signoff
+   sim) with thirteen runs sharing the eight cores, so CPU time also
+   grows with the load, and the 47.5 minutes of the review were measured
+   under CI's load of the time. The 15-minute target is not met. It needs looser step control, which
+   the compiled model's NaN does not allow today, or fewer devices
+   switching at each edge.
 
 Amplifier offset before the chopper
    One conversion at tt with the fixed mismatch seed 2 (a scratch copy of
