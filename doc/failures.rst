@@ -593,6 +593,10 @@ Sampling kick outside 18 µV
    no longer include. Whether Q1's real thermal response to a 30 ns kick is
    that large has not been checked against the kit's thermal capacitance;
    until it is, the kick figure holds for a Q1 at a fixed temperature.
+   With every npn13G2 of the core back on the kit's self-heating and the
+   NMOS ICORR loop, the sign-off run of 0d91ed9 read -4.0, -7.1 and
+   -6.5 µV at tt, slow_cold and fast_hot, so Q1's self-heating does not
+   by itself take the kick outside 18 µV in the present design.
 
 Timestep too small at slow_cold
    The slow_cold conversion run stopped at 40.5 µs, just after a P1 end,
