@@ -182,7 +182,8 @@ are from the schematic.
      - LVS. The replica junctions were npn13G2_5t, which will not match a
        drawn npn13G2.
      - moderate
-     - The replicas are npn13G2 with selft = 0.
+     - The replicas are plain npn13G2 instances, now with the kit's
+       self-heating (entry W1).
      - LVS of the drawn core, with the core layout (pending part
        core_layout)
    * - V4
