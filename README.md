@@ -183,8 +183,8 @@ because the machine's python3 has none. A bench at one corner, while designing: 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks: linearity, supply, stability, sampling_kick, conversion, and the npn13G2 characterisation deck |
-| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit and the results table |
+| benches/ | ngspice decks: linearity, supply, stability, icorr_loop, chopper, sampling_kick, conversion, clocking, modulator, and the npn13G2 characterisation deck |
+| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher and the results and CPU tables |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
