@@ -8,6 +8,7 @@ rsupply vsource vdd 10
 * The real bias cell and core set every bias level, with the core on ICORR.
 xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
 xcore vdd 0 vbp vbpc icorr outp outn dvbe_core
+* diode loads on the bias outputs, as in the linearity bench
 xload1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -18,7 +19,7 @@ xload3 ib3 ib3 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xloop vdd 0 vbp vbpc xbias.zx xbias.g34 icorr_copy nc_copy servo icorr_loop
 vprobe nc_copy servo dc 0 ac {1-injection}
 iprobe 0 servo dc 0 ac {injection}
-xcopy_load icorr_copy icorr_copy 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcopy_load icorr_copy icorr_copy 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; keeps the output mirror in saturation, as Q2's collector does
 cwnc nc_copy 0 10f   ; est. wire load
 
 .param injection=0

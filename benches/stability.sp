@@ -177,6 +177,38 @@ rib1 vdda ota_ib1 100meg
 ib2 vdda ota_ib2 2u
 rib2 vdda ota_ib2 100meg
 
+* FIRST INTEGRATOR P2 NETWORK
+* Input, reference and integrating capacitors as connected in P2, seen from the
+* summing nodes SP and SN and the outputs OP and ON. The straight and crossed
+* loops share it.
+.subckt first_p2_network SP SN OP ON VIN REFP REFN
+xcinp lp sx cap_cmim w={unit} l={unit} m=16
+xcinn ln sy cap_cmim w={unit} l={unit} m=16
+xcrefp rp cx cap_cmim w={unit} l={unit}
+xcrefn rn cy cap_cmim w={unit} l={unit}
+xcintp OP SP cap_cmim w={unit} l={unit} m=4
+xcintn ON SN cap_cmim w={unit} l={unit} m=4
+* switch resistance and source impedance
+rswp sx SP 3k
+rswn sy SN 3k
+* the reference plates have their own, smaller top-plate switches
+rswcp cx SP 10k
+rswcn cy SN 10k
+* in P2 the input plates are shorted to each other and float
+rl lp ln 3k
+rdcl lp VIN 1e12
+rrp rp REFP 3k
+rrn rn REFN 3k
+* est. wire load
+cwsp SP 0 30f
+cwsn SN 0 30f
+cwop OP 0 40f
+cwon ON 0 40f
+* second integrator's input switches, open in P2
+cnp OP 0 10f
+cnn ON 0 10f
+.ends first_p2_network
+
 * CHOPPED FIRST INTEGRATOR
 * The amplifier with its CMFB and both choppers, wired as in
 * sd_first_integrator. The CMFB loop is brought out at CMC (steered sinks) and
@@ -186,10 +218,10 @@ xamplifier VDD VSS GP GN DP DN IB CMC integrator_ota_amplifier mult=2
 xcmfb VDD VSS DP DN CMS VCM IB P1 P1B P2 P2B integrator_ota_cmfb
 xchopin SN SP GP GN VDD VSS STRAIGHT_IN STRAIGHT_INB CROSSED_IN CROSSED_INB sd_chopper
 xchopout DP DN OP ON VDD VSS STRAIGHT_OUT STRAIGHT_OUTB CROSSED_OUT CROSSED_OUTB sd_chopper
-cwgp GP VSS 10f
-cwgn GN VSS 10f
-cwdp DP VSS 10f
-cwdn DN VSS 10f
+cwgp GP VSS 10f   ; est. wire load
+cwgn GN VSS 10f   ; est. wire load
+cwdp DP VSS 10f   ; est. wire load
+cwdn DN VSS 10f   ; est. wire load
 .ends chopped_amplifier
 
 * CHOPPER CONTROL
@@ -228,32 +260,7 @@ it1p 0 s1p dc 0 ac 0
 it1n 0 s1n dc 0 ac 0
 it1c 0 c1n dc 0 ac 0
 
-* input, reference and integrating capacitors, P2 connections
-xcin1p l1p s1x cap_cmim w={unit} l={unit} m=16
-xcin1n l1n s1y cap_cmim w={unit} l={unit} m=16
-xcref1p r1p c1x cap_cmim w={unit} l={unit}
-xcref1n r1n c1y cap_cmim w={unit} l={unit}
-xcint1p o1p s1p cap_cmim w={unit} l={unit} m=4
-xcint1n o1n s1n cap_cmim w={unit} l={unit} m=4
-* switch resistance and source impedance
-rsw1p s1x s1p 3k
-rsw1n s1y s1n 3k
-* the reference plates have their own, smaller top-plate switches
-rswc1p c1x s1p 10k
-rswc1n c1y s1n 10k
-* in P2 the input plates are shorted to each other and float
-rl1 l1p l1n 3k
-rdcl1 l1p vin 1e12
-rr1p r1p ref1p 3k
-rr1n r1n ref1n 3k
-* est. wire load
-cw1sp s1p 0 30f
-cw1sn s1n 0 30f
-cw1op o1p 0 40f
-cw1on o1n 0 40f
-* second integrator's input switches, open in P2
-cn1p o1p 0 10f
-cn1n o1n 0 10f
+xnetwork1 s1p s1n o1p o1n vin ref1p ref1n first_p2_network
 
 * DC paths for the operating point only
 * The summing nodes carry the input chopper's junctions, whose leakage at
@@ -283,32 +290,7 @@ it5p 0 s5p dc 0 ac 0
 it5n 0 s5n dc 0 ac 0
 it5c 0 c5n dc 0 ac 0
 
-* input, reference and integrating capacitors, P2 connections
-xcin5p l5p s5x cap_cmim w={unit} l={unit} m=16
-xcin5n l5n s5y cap_cmim w={unit} l={unit} m=16
-xcref5p r5p c5x cap_cmim w={unit} l={unit}
-xcref5n r5n c5y cap_cmim w={unit} l={unit}
-xcint5p o5p s5p cap_cmim w={unit} l={unit} m=4
-xcint5n o5n s5n cap_cmim w={unit} l={unit} m=4
-* switch resistance and source impedance
-rsw5p s5x s5p 3k
-rsw5n s5y s5n 3k
-* the reference plates have their own, smaller top-plate switches
-rswc5p c5x s5p 10k
-rswc5n c5y s5n 10k
-* in P2 the input plates are shorted to each other and float
-rl5 l5p l5n 3k
-rdcl5 l5p vin 1e12
-rr5p r5p ref1p 3k
-rr5n r5n ref1n 3k
-* est. wire load
-cw5sp s5p 0 30f
-cw5sn s5n 0 30f
-cw5op o5p 0 40f
-cw5on o5n 0 40f
-* second integrator's input switches, open in P2
-cn5p o5p 0 10f
-cn5n o5n 0 10f
+xnetwork5 s5p s5n o5p o5n vin ref1p ref1n first_p2_network
 
 * DC paths for the operating point only
 rdc5p o5p s5p 1g

@@ -155,7 +155,7 @@ with 120,932 accepted time points, most of them in the switching events after ea
 edge. Looser step control stops some runs in a NaN that the kit's compiled MOS model
 returns far from the answer, so the deck keeps reltol = 1e-4 (doc/failures.rst). The
 CPU time of a run depends on the machine's load: the same tt run took 37.5 CPU minutes
-with thirteen runs on the eight cores. All runs add up to 74.9 CPU minutes against the
+in the stock build with thirteen runs on the eight cores. All runs add up to 74.9 CPU minutes against the
 plan's 200, and CI took 1225 s on 8 cores against the aim of 30 minutes.
 
 ## Use
