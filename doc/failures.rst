@@ -744,6 +744,71 @@ Whole-chain transient over its CPU target
    the compiled model's NaN does not allow today, or fewer devices
    switching at each edge.
 
+Where the Newton iteration leaves the supply range
+   To see which device starts the NaN, the kit's own PSP103 Verilog-A was
+   compiled again outside the project with the kit's compile options
+   (``-D__NGSPICE__ --target_cpu generic``), with print statements added
+   that name the instance and its bias when a terminal voltage leaves
+   ±4 V or an output turns NaN. The copy reproduced the stock runs to the
+   point: the review's tt and 85 C case stopped at the same instant with
+   the same 985 points, and the tt conversion took the same 120,932
+   points. It was used only to trace, in scratch runs (faster build,
+   schematic); the project's runs load the kit's compiled model.
+
+   - In every stall traced (the review's case at 3.02 µs, tt at 0 C at
+     24.5 µs and tt at 85 C at 118.0 µs, both at reltol 3e-4), one
+     Newton iteration first throws a small digital chain out of the
+     supply range, and the following iterations run away to 10^2 to
+     10^8 V. The NaN is then made in the junction and noise terms of
+     the compiled model at those voltages. The "log of a negative
+     number" of the note on the NaN stall above is one of these terms.
+   - At the gap ends the chain is the clock generator's delayed-phase
+     path: the NOR output n1 or n2 overshoots the supply, then a1 or a2
+     and the RC driver's output d1 or d2 leave the range in the same
+     iteration. In the review's case it was the comparator's set
+     inverter. The NOR, the inverters and d1/d2 carry only a few fF, so
+     over a step of 0.3 to 2 ns the Newton matrix of each stage has a
+     gain of tens, and three stages in a row multiply an error in the
+     first node into volts. With ideal resistors in place of the four
+     rppd of the delays, the same chains still ran away, so the kit's
+     resistor model is not the cause.
+   - The compiled PSP103 has no voltage limiting (no $limit in the
+     kit's source), and ngspice limits node steps only in an operating
+     point, so nothing stops such an iteration in a transient. Excursions
+     beyond ±4 V that recover are common: the bias start-up at 5 µs had
+     them in each traced run, also at reltol 1e-4.
+
+Conversion CPU, the last cuts tried
+   With the stall traced, the remaining cuts were measured on 40 µs runs
+   at tt (faster build, schematic), by Newton iterations, which the CPU
+   time follows (128,512 at the deck's settings), and by the integrator
+   states at 21 P2 ends against the deck's run:
+
+   - a 50 ns step limit: -4 % iterations, but integrator 2 moved by
+     8.5 mV and integrator 1 by 0.85 mV, so quiet stretches need the
+     10 ns limit for accuracy as well; 20 ns: -3 %
+   - the gap breakpoints every 4 ns instead of 2 ns: -1 %
+   - gear with trtol 10 or 14: -9 % and -16 %
+   - reltol 2e-4: -17 %; reltol 3e-4: -26 %, with 2 of 10 whole runs
+     stopped (previous notes)
+   - method trap at reltol 1e-4: -22 %, with trtol 10 -29 % and with
+     trtol 14 -35 %. Trap agreed with itself within 3 µV at the P2 ends
+     and differed from gear by 46 µV, one 128-cycle code at tt. On the
+     ten whole runs (three corners, tt at five temperatures, two
+     mismatch samples), trtol 10 stopped 2 of 10 (tt at 50 C at
+     18.003 µs and at 0 C at 48.003 µs, 3 ns after a CLK rising edge) and
+     trtol 14 stopped 2 of the 9 that ended before the batch was
+     stopped (tt at 0 C and mismatch sample 1).
+
+   Each cut of more than 5 % comes from larger steps at the switching
+   events, where the runaway iterations start, and each one tried on
+   whole runs stopped some of them. reltol 2e-4 was not run whole: its
+   17 % alone would leave about 16.6 minutes. The deck keeps gear, reltol
+   1e-4 and the 10 ns limit, and the 15-minute target stays unmet at
+   20 CPU minutes. Meeting it needs a cheaper circuit per time point
+   (fewer devices evaluated: the PSP103 evaluation is 60 % of the
+   profile, and the solver and the 44 npn13G2 most of the rest), or a simulator or model with step limiting.
+
 Amplifier offset before the chopper
    One conversion at tt with the fixed mismatch seed 2 (a scratch copy of
    the project with a conversion row of two samples, ``signoff sim
