@@ -1,9 +1,12 @@
 CONFIG := signoff/pautherm.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/dvbe_core.gds
 CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: check test signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion reading map results cpu sweep clean
+.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion reading map results cpu sweep clean
 
 check: test signoff
 
@@ -16,8 +19,19 @@ $(PYTHON): requirements.txt
 test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# LAYOUT OF THE CORE
+gds: $(GDS)
+
+$(GDS): $(wildcard layout/*.py)
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/dvbe_core.py $@
+
+layout_png: $(GDS)
+	$(KLAYOUT_PYTHON) layout/png.py $(GDS) doc/dvbe_core_layout.png
+
+# every configuration, each to its own verdict
+signoff: $(GDS)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 lock:
 	signoff lock

@@ -1,4 +1,6 @@
 linearity of the dvbe core
+* The bias generator stays a schematic where the drawn core is judged alone.
+.include ../design/ptat_bias.sp
 
 * SUPPLY
 vsupply vsource 0 {vdd}

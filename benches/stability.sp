@@ -1,4 +1,6 @@
 loop stability of a1, a2, the integrator amplifiers and the vcm buffer
+.include ../design/base_driver.sp
+.include ../design/dvbe_branches.sp
 .include ../design/integrator_ota.sp
 .include ../design/sd_modulator.sp
 .include ../design/vcm_buffer.sp

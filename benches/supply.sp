@@ -21,21 +21,15 @@ btemp tsense 0 v=temper
 rtemp tsense 0 1meg
 
 .control
-save outp outn tsense @n.xcore.xq1side.xm1.nsg13_hv_pmos[ids] @n.xcore.xq2side.xm2.nsg13_hv_pmos[ids]
+save outp outn tsense
 
 * VOUT AT 2.7 AND 3.6 V
 dc vsupply 2.7 3.6 0.9
 let vout = v(outp,outn)
-let ratio = @n.xcore.xq1side.xm1.nsg13_hv_pmos[ids]/@n.xcore.xq2side.xm2.nsg13_hv_pmos[ids]
 let dv = vout[1] - vout[0]
-let i_m1_over_m2_2v7 = ratio[0]
-let i_m1_over_m2_3v6 = ratio[1]
-print i_m1_over_m2_2v7 i_m1_over_m2_3v6
-let drift = (ratio[1] - ratio[0])/ratio[0]/0.9*1e6
 let t0 = v(tsense)[0]
 set tcorner = "$&t0"
 set dvsupply = "$&dv"
-set driftv = "$&drift"
 
 * DVOUT/DT FROM A 1 K STEP AT BOTH SUPPLIES
 let tstep = t0 + 1
@@ -48,7 +42,6 @@ let sens = $dvsupply/dvdt/0.9
 
 echo "temp_c = $tcorner"
 echo "sensitivity_c_per_v = $&sens"
-echo "m1_over_m2_drift_ppm_per_v = $driftv"
 let dvdt_uv = dvdt*1e6
 echo "dvout_dt_uv_per_k = $&dvdt_uv"
 rusage all

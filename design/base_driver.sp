@@ -26,5 +26,4 @@ xmlb db db RB VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmf VDD db OUT VSS sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u m={follower_units}   ; 2 uA a unit, same density as xmlb
 xms OUT VBN VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u m={sink_units}   ; 2 uA a unit from vbn
 
-cdb db VSS 10f   ; est. wire load
 .ends base_driver

@@ -820,3 +820,52 @@ Amplifier offset before the chopper
    amplifier offset, about -2.7 mV at the summing nodes, which the chopper
    removes. Sample 1 of the same runs stopped at 3 µs in Qa's self-heating
    model, and the runs without mismatch were stopped to free the machine.
+
+Layout of the core
+------------------
+
+Estimated wire loads refused by LVS
+   LVS of the first drawn core stopped at once: the schematic held ideal
+   capacitors (the estimated wire loads on C1, T, C2, OUTP, OUTN and the
+   drivers' db nodes), which cannot be drawn. They were removed from
+   dvbe_core and base_driver, because the extraction now gives every
+   net its wiring capacitance (771 fF in all).
+
+Core row judged as a schematic
+   In signoff/dvbe_core.toml, core_nonlinearity first failed with
+   "ptat_bias has no layout yet; met on the schematic", because the
+   linearity bench biases the core from ptat_bias, which we had listed
+   as a cell of that configuration without a layout. The bench now
+   includes the bias generator's schematic itself. signoff/pautherm.toml
+   lists ptat_bias as a cell, so there the bench's own copy is dropped.
+
+Opened loops lost their branch cells
+   Once signoff/pautherm.toml simulated the extracted core, the stability
+   bench stopped with "Too few parameters for subcircuit type icorr_loop
+   (instance: xxq2side)": it opens the A1 and A2 loops on the branch
+   subcircuits dvbe_q1 and dvbe_q2, which lived inside dvbe_core.sp and
+   are not in an extracted netlist. They moved to design/dvbe_branches.sp,
+   which the core and the stability bench both include, with base_driver.
+   The opened loops are therefore still schematic branches.
+
+Device probes in an extracted core
+   The supply bench printed the M1 to M2 current ratio from the devices'
+   own currents, @n.xcore.xq1side.xm1.nsg13_hv_pmos[ids]. Extracted
+   devices are renumbered, so the probe would void the run. That
+   diagnostic was dropped; the sensitivity row does not use it.
+
+MIM top plates of two sizes
+   The cmim PCell draws TopMetal1 20 nm outside a 36.5 µm MIM but 300 nm
+   inside a 25.8 µm one, so the first placement broke the 1.64 µm
+   TopMetal1 spacing (TM1.b) between the bypass capacitor and its
+   neighbour. The placement now reads each plate's extent from the cell.
+
+Via2 spacing in the array
+   Three Via2 stacked 400 nm apart on the emitter straps broke the
+   0.22 µm Via2 spacing. They are 420 nm apart.
+
+R3 fault with an even unit count
+   The R3 fault first drew 24 units. The row links its units alternately
+   at the bottom and the top and takes OUTP from the bottom of the last
+   unit, so an even count would have joined OUTP to a link rather than
+   lengthen R3. The fault draws 25 units.

@@ -6,6 +6,7 @@ It replaces the part of README.md between the two results markers.
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -39,9 +40,53 @@ def row_names(*files):
     return names
 
 
-def table(folder, *files):
+def drawn_benches(config):
+    """Bench name to the drawn cells that its deck instantiates, itself or through its includes.
+
+    signoff marks a kind-models figure "schematic" whenever any block is still a
+    schematic, so the drawn cell that a bench simulates as extracted is named here.
+    """
+    if not config:
+        return {}
+    config = Path(config)
+    with open(config, "rb") as handle:
+        settings = tomllib.load(handle)
+    drawn = [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    root = config.parent.parent
+    found = {}
+    for bench in settings.get("bench", []):
+        if "deck" not in bench:
+            continue
+        text, pending, seen = "", [root / bench["deck"]], set()
+        while pending:
+            path = pending.pop().resolve()
+            if path in seen:
+                continue
+            seen.add(path)
+            body = path.read_text()
+            text += body
+            pending += [path.parent / name for name in re.findall(r"^\.include\s+(\S+)", body, re.M)]
+        used = [cell for cell in drawn if re.search(rf"^x\S*\s.*\s{cell}(\s|$)", text, re.M | re.I)]
+        if used:
+            found[bench["name"]] = used
+    return found
+
+
+def figure_benches(*files):
+    """Row name to the bench that prints its figure."""
+    benches = {}
+    for path in filter(None, files):
+        with open(path, "rb") as handle:
+            specification = tomllib.load(handle)
+        benches.update({row["name"]: row["figure"].split(".")[0] for row in specification.get("spec", []) if "figure" in row})
+    return benches
+
+
+def table(folder, *files, config=None):
     folder = Path(folder)
     names = row_names(*files)
+    drawn = drawn_benches(config)
+    bench_of = figure_benches(*files)
     lines = (folder / "table.md").read_text().splitlines()
     rows = [line for line in lines if line.startswith("|")]
     if len(rows) < 3:
@@ -52,7 +97,11 @@ def table(folder, *files):
     for row in body:
         shown = row.strip("|").split("|")[0].strip()
         name = names.get(shown, shown)
-        out.append(row + f" {sources.get(name, 'not simulated')} |")
+        source = sources.get(name, "not simulated")
+        cells = drawn.get(bench_of.get(name), [])
+        if source == "schematic" and cells:
+            source = f"{', '.join(cells)} extracted, other blocks schematic"
+        out.append(row + f" {source} |")
     return out
 
 
@@ -62,7 +111,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/pautherm.toml")
     arguments = parser.parse_args(argv)
     try:
-        rows = table(arguments.folder, arguments.limits, arguments.config)
+        rows = table(arguments.folder, arguments.limits, arguments.config, config=arguments.config)
         replace_block(arguments.readme, BEGIN, END, arguments.run, rows)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)

@@ -62,3 +62,26 @@ def test_missing_markers_fail(tmp_path):
     readme = setup(tmp_path)
     readme.write_text("# title\n")
     assert results.main([str(tmp_path), "--run", "X", "--readme", str(readme), "--limits", ""]) == 1
+
+
+def test_benches_on_a_drawn_cell_name_its_extraction(tmp_path):
+    readme = setup(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "top.sp").write_text("xcore a b core\n")
+    (tmp_path / "benches" / "conversion.sp").write_text("title\n.include ../design/top.sp\n")
+    (tmp_path / "benches" / "other.sp").write_text("title\nxblock a b block\n")
+    config = tmp_path / "signoff" / "config.toml"
+    config.write_text(
+        '[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+        '[[bench]]\nname = "conversion"\ndeck = "benches/conversion.sp"\n'
+        '[[bench]]\nname = "other"\ndeck = "benches/other.sp"\n'
+        '[[spec]]\nname = "conversion"\nfigure = "conversion.error_c"\n'
+        '[[spec]]\nname = "nonlinearity"\nfigure = "other.nonlinearity_mk"\n'
+    )
+    arguments = ["--readme", str(readme), "--limits", "", "--config", str(config)]
+    assert results.main([str(tmp_path), "--run", "X", *arguments]) == 0
+    text = readme.read_text()
+    assert "| 0.1 | 0.4 | met | core extracted, other blocks schematic |" in text
+    assert "| -9 | 22 | met | schematic |" in text
