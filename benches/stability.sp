@@ -40,6 +40,14 @@ xsample2 b2 cm cap_cmim w=12.87u l=12.87u m=16
 
 .param injection=0
 
+* OPERATING-POINT GUESS
+* With the extracted core beside the schematic branches, the operating point at slow_cold
+* ran into NaN in the kit's device models from a start at zero. These guesses are the
+* slow_cold solution of the core and bias nodes; the other corners converge from them too.
+.nodeset v(vbp)=1.51 v(vbpc)=1.08 v(icorr)=0.72 v(outp)=0.77 v(outn)=0.73 v(xcore.c1)=1.17 v(xcore.t)=1.18 v(xcore.vbn)=0.92
+.nodeset v(vbp_loop)=1.51 v(vbpc_loop)=1.08 v(icorr_loop)=0.72 v(b1)=0.77 v(b2)=0.73 v(c1)=1.17 v(t)=1.18
+.nodeset v(ra1)=0.77 v(rb1)=0.77 v(ra2)=0.73 v(rb2)=0.73
+
 * VCM BUFFER UNDER THE MODULATOR
 * One buffer for each phase, each loaded by the whole modulator network with
 * the phase lines held by the sources of the integrator sections below (h for

@@ -869,3 +869,15 @@ R3 fault with an even unit count
    at the bottom and the top and takes OUTP from the bottom of the last
    unit, so an even count would have joined OUTP to a link rather than
    lengthen R3. The fault draws 25 units.
+
+Stability operating point at slow_cold on the extracted core
+   With the extracted core, the stability bench's operating point at
+   slow_cold failed: every node turned NaN in the first Newton
+   iterations ("The temperature limiting function received NaN"), gmin
+   and source stepping failed, and the transient operating point had not
+   finished after 15 minutes. The closed core with its bias alone
+   converged, and so did the whole bench on the schematic core, so the
+   extraction had only changed the path of the iterations. The bench now
+   gives .nodeset guesses for the bias, core and opened-loop nodes, taken
+   from the slow_cold operating point of the extracted core, and all
+   three corners converge by dynamic gmin stepping (faster build).

@@ -10,6 +10,7 @@ def main(gds, png):
     view = pya.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(LAYER_PROPERTIES)
+    view.set_config('text-visible', 'false')
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, 900, 700)
