@@ -6,7 +6,7 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion reading map results cpu sweep clean
+.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion flow reading decimator decimator_case map results cpu sweep clean
 
 check: test signoff
 
@@ -54,8 +54,24 @@ sweep:
 	-signoff sim $(SWEEP) conversion --corner tt --samples 2 --out build/sweep/mismatch
 	cat build/sweep/temperatures/spec/table.md build/sweep/mismatch/spec/table.md
 
+# DECIMATOR THROUGH THE STOCK ORFS FLOW
+flow:
+	flow/run.sh
+
 reading:
 	signoff sim $(CONFIG) conversion --corner tt | grep -E 'reading_c|error_c'
+
+# DECIMATOR
+# Icarus runs the self-checking bench and the reset test once; the bench has no corners.
+decimator:
+	signoff sim $(CONFIG) decimator
+
+# The transistor-level case is copied from the table of a typical conversion run, such as
+# the one that make reading leaves.
+CONVERSION_TABLE ?= build/signoff/pautherm.sim.conversion/spec/conversion/tt/conversion.txt
+CONVERSION_RUN ?= signoff sim $(CONFIG) conversion --corner tt, stock ngspice build, schematic
+decimator_case:
+	python3 -m pautherm.decimator_cases extract $(CONVERSION_TABLE) --vddd 1.2 --run "$(CONVERSION_RUN)"
 
 # FIXED MAP, FROM THE TYPICAL LINEARITY RUN
 # signoff sim exits non-zero when a row misses; the fit fails on its own if the table is missing.

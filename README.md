@@ -12,8 +12,8 @@ devices. The bitstream interface runs at the 1.2 V core supply.
         VDD                                                      VDDD
          |                                                         |
    +-------------+ VBP,VBPC  +--------------+ OUTP  +-----------------------+  BS   +----------------+
-   | ptat_bias   |---------->|  dvbe_core   |------>|     sd_modulator      |------>| sinc2_decimator|--> DATA
-   | Q3:Q4 = 1:8 |  ICORR    | Q1, Q2 = 8x  | OUTN  | 2 SC integrators      |  RST  | (not built yet)|
+   | ptat_bias   |---------->|  dvbe_core   |------>|     sd_modulator      |------>| sinc2_decimator|--> S2
+   | Q3:Q4 = 1:8 |  ICORR    | Q1, Q2 = 8x  | OUTN  | 2 SC integrators      |  RST  | (SystemVerilog)|
    | R1, start-up|---------->| A1, A2, R3   |------>| comparator, DAC, clock|<------|                |
    +-------------+ IB1,2,3   +--------------+       | vcm_buffer            |  CLK  +----------------+
                                                     +-----------------------+
@@ -26,13 +26,14 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 |---|---|---|
 | ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR from a weak-inversion NMOS translinear loop (icorr_loop), a square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
 | base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
-| dvbe_core | design/dvbe_core.sp | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
+| dvbe_core | design/dvbe_core.sp, design/dvbe_branches.sp, layout/ | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
 | comparator | design/comparator.sp | StrongARM latch with PMOS input pair and a NAND SR latch |
 | clock_gen | design/clock_gen.sp | Level shifters for CLK, RST and CHOP (VDDD to VDD), NOR non-overlap pair with RC-delayed feedback, delayed phases for bottom-plate sampling, switch drivers, comparator clock |
 | vcm_buffer | design/vcm_buffer.sp | PMOS half-supply divider and a unity-gain PMOS-input amplifier with a 3.5 pF holding capacitor, for the top-plate and common-mode level VCM |
 | sd_modulator | design/sd_modulator.sp | Two delaying SC integrators with feedback to both. The first samples each core output on its own 4 pF capacitor and shorts the two bottom plates in the transfer phase, which rejects the input common mode, and its reference capacitors have their own top-plate switches. Its amplifier is chopped inside the loop by CMOS switches at its inputs and outputs, with CHOP retimed into P1. 1-bit reference DAC, integrator reset, BS buffer on VDDD |
 | pautherm | design/pautherm.sp | Top level: ptat_bias, dvbe_core, sd_modulator |
+| sinc2_decimator | rtl/sinc2_decimator.sv | Conversion sequencer that drives RST and CHOP, two cascaded accumulators over 128 or 1000 decisions, result register with a valid flag |
 
 ## Ports of the top level
 
@@ -72,10 +73,83 @@ is one fixed quadratic map of x, `pautherm/fixed_map.json`. That file is generat
 `make map` (`python3 -m pautherm.fit_map`) from the VOUT table of the typical corner's
 linearity run, and is frozen for every die and corner.
 
+## Layout of the core
+
+dvbe_core is drawn by a KLayout script, layout/dvbe_core.py, from the kit's cells: the
+npn13G2 cell of the kit's GDS library and the kit's PCells for the MOS devices, rppd,
+cap_cmim and the substrate and well ties. Each block is drawn by its own file and the
+top level joins them through one routing channel of Metal3 tracks and Metal4 drops.
+
+- layout/qarray.py: Q1 at the centre of a 3 × 3 array of the Q2 units, ringed by the 16
+  replica junctions of A2, with the seven idle units and the two A1 replica junctions in
+  a row below. Every Q2 unit reaches ICORR and OUTN by the same path.
+- layout/mos.py: M1, M2 and M3 in common centroid as 2/8 fingers with end dummies, the
+  tail units and the sink bias in a symmetric row, the cascodes, and the two base drivers
+  mirrored, each input pair interdigitated.
+- layout/rcap.py: R3's nineteen units in one row with a dummy at each end, and the five
+  MIM capacitors.
+
+`make gds` writes build/gds/dvbe_core.gds, which is not committed, and `make layout_png`
+draws doc/dvbe_core_layout.png from it. Every port and every net that a bench reaches
+(c1, t, ra1, rb1, ra2, rb2, vbn) is labelled on Metal3 in the top cell.
+signoff/dvbe_core.toml judges the drawn core alone: zero errors in the kit's DRC deck, an
+LVS match, and core_nonlinearity on the extraction at the three corners. In
+`signoff run signoff/dvbe_core.toml` of the commit that drew it (2026-12-22, the faster
+ngspice build) it ended SIGNOFF PASS, with core_nonlinearity -27.4 to +18.0 mK (worst at
+fast_hot), a core area of 33,210 µm² and 771 fF of extracted wiring capacitance. Its
+planted fault, tests/faults/array_row_emitters_open.patch, leaves the bottom row of the
+array off VSS, and LVS finds it.
+
+![Layout of dvbe_core](doc/dvbe_core_layout.png)
+
+## Decimator
+
+rtl/sinc2_decimator.sv runs on CLK in the VDDD domain and sequences one conversion.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk | input | 1 | CLK, the modulator's clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| start | input | 1 | sampled on a rising edge; starts a conversion when idle |
+| long_conv | input | 1 | taken with start: 0 for N = 128, 1 for N = 1000 |
+| bs | input | 1 | BS, the modulator's decision |
+| mod_rst | output | 1 | RST of the modulator, high while idle |
+| chop | output | 1 | CHOP of the modulator |
+| busy | output | 1 | high from the start edge until the result is written |
+| valid | output | 1 | high from the result until the next start |
+| s2 | output | 19 | S2 of the last conversion |
+
+| Register | Width | Reset | Content |
+|---|---|---|---|
+| state | 2 | idle | idle, hold or run |
+| long_mode | 1 | 0 | N of the running conversion |
+| count | 10 | 0 | decisions sampled so far |
+| s1 | 10 | 0 | first accumulator, the count of ones |
+| acc | 19 | 0 | second accumulator |
+| s2 | 19 | 0 | result register |
+| mod_rst, chop, valid | 1 each | 1, 0, 0 | outputs |
+
+A host raises start for one CLK period. RST is high while the decimator is idle; the
+decimator takes start at a rising edge and releases RST just after the next one, edge k,
+so RST has been high for at least one period. It samples the
+decisions d[0] to d[N-1] at edges k+1 to k+N, toggles CHOP just after the edges that
+sample d[N/4-1] and d[3N/4-1], and after edge k+N raises RST again, writes s2 and sets
+valid. The host reads s2 once valid is high, takes x = s2 / (N(N-3)/2) and applies the
+fixed map and its trim. The bench `decimator` (`make decimator`) replays bitstreams of the
+loop model at six inputs and both N, all-ones and all-zeros streams and the 128
+decisions of a transistor-level conversion (tests/cases/conversion_tt_bits.txt) through
+an Icarus testbench that checks s2, valid, busy and the RST and CHOP edges at every
+clock, and an Icarus reset test counts unknown outputs after reset. The bench `flow`
+(`make flow`) takes the RTL through the stock ORFS flow on ihp-sg13g2.
+
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire
-loads; no block has a layout yet. The table is written by `python3 -m pautherm.results`
+dvbe_core is drawn, and every bench of signoff/pautherm.toml simulates its extraction
+(Magic, capacitance only). The other blocks are schematics with junction areas and
+estimated wire loads, so signoff's status column reads "on the schematic" for every row,
+and the Netlist column names the rows whose bench runs the extracted core. The stability
+bench opens the A1 and A2 loops on the schematic branch cells (design/dvbe_branches.sp)
+beside the extracted closed core. The table is written by `python3 -m pautherm.results`
 from the spec table of the named `signoff run`, and a row that is not met is on the
 pending list, `signoff/pending`, with its reason.
 
@@ -178,13 +252,20 @@ All tests, unit tests first and then the whole sign-off run:
 because the machine's python3 has none. A bench at one corner, while designing: `make linearity CORNER=slow_cold` (also `supply`,
 `stability`, `sampling_kick`, `conversion`). `make map` refits the fixed map.
 
+`make flow` takes rtl/sinc2_decimator.sv through the stock OpenROAD-flow-scripts flow
+(under `FLOW_HOME`) on ihp-sg13g2 into build/flow/, and prints the worst setup and hold
+slack over the slow and fast corners and the detailed router's violation count. The
+`flow` bench of the configuration runs the same script. A run starts from an empty
+build/flow/ and takes about 2.5 CPU minutes on one thread, most of it in detailed routing.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks: linearity, supply, stability, icorr_loop, chopper, sampling_kick, conversion, clocking, modulator, and the npn13G2 characterisation deck |
-| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher and the results and CPU tables |
+| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher, the results and CPU tables, and the reader of the flow's reports |
+| flow/ | the decimator's ORFS configuration, SDC, track and global-routing hooks for ihp-sg13g2, and the script that runs the flow |
 | tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design review and design failures |
