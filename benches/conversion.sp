@@ -14,17 +14,30 @@ rrefp refp_source refp 50
 vrefn refn_source 0 0
 rrefn refn_source refn 50
 
-* HOST CLOCK AND RESET
-* The host starts CLK once VDD has ramped, and releases RST 20 ns after the CLK rising
-* edge at 18 us, as the decimator does. The core settles within 0.1 C by 14.5 us at the
-* slowest corner, so no decision converts a settling core.
+* HOST CLOCK AND CONTROL
+* The host starts CLK once VDD has ramped, releases the decimator's rst_n at 15.5 us and
+* holds start high from 16.5 to 17.5 us, so that the CLK rising edge at 17 us takes it.
+* The decimator then releases RST 4 ns after the edge at 18 us, through the bridges' 1 ns
+* delays and 2 ns edges. The core settles within 0.1 C by 14.5 us at the slowest corner,
+* so no decision converts a settling core.
 vclk clk_source 0 pulse(0 {vddd} 10u 2n 2n 498n 1u)
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 {vddd} 18.02u {vddd} 18.022u 0)
+vrst_n host_rst_n 0 pwl(0 0 15.5u 0 15.502u {vddd})
+vstart host_start 0 pwl(0 0 16.5u 0 16.502u {vddd} 17.5u {vddd} 17.502u 0)
+
+* DECIMATOR
+* The RTL decimator runs in Icarus through d_cosim. It samples CLK and BS at the pins,
+* drives RST and CHOP through 50 ohm, and toggles CHOP after decisions 32 and 96, so the
+* first integrator runs + - - + over the 128 decisions. long_conv is tied low.
+ahost [clk host_rst_n host_start 0 bs] [d_clk d_rst_n d_start d_long_conv d_bs] host_logic
+.model host_logic adc_bridge in_low={vddd/2} in_high={vddd/2}
+adecimator [d_clk d_rst_n d_start d_long_conv d_bs]
++ [d_mod_rst d_chop d_valid d_s2_18 d_s2_17 d_s2_16 d_s2_15 d_s2_14 d_s2_13 d_s2_12 d_s2_11 d_s2_10
++ d_s2_9 d_s2_8 d_s2_7 d_s2_6 d_s2_5 d_s2_4 d_s2_3 d_s2_2 d_s2_1 d_s2_0] sinc2
+.model sinc2 d_cosim simulation="ivlng" sim_args=["decimator.vvp"]
+adrive [d_mod_rst d_chop] [rst_source chop_source] pin_driver
+.model pin_driver dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 rrst rst_source rst 50
-* CHOP rises after decision 32 and falls after decision 96, at the CLK rising edges
-* that follow them, so the first integrator runs + - - + over the 128 decisions
-vchop chop_source 0 pwl(0 0 50.02u 0 50.022u {vddd} 114.02u {vddd} 114.022u 0)
 rchop chop_source chop 50
 
 * GAP BREAKPOINTS
@@ -52,6 +65,19 @@ cbs bs 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* DECIMATOR BUILD
+* Each run compiles the RTL into its own folder before the transient, where d_cosim loads it.
+shell iverilog -g2012 -s conversion_decimator -o decimator.vvp $ROOT/rtl/sinc2_decimator.sv $ROOT/benches/conversion_decimator.sv
+if $shellstatus > 0
+  echo "Error: iverilog did not build the decimator"
+  quit
+end
+
+* ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE A device,
+* which nearly doubles the time points of the analog chain. Keep its default of 7.
+set xtrtol=7
+
 * Start from zero volts, as the supply ramp does. An operating point at VDD = 0 fails.
 tran 2n 149u 0 10n uic
 let vout = v(xdut.outp) - v(xdut.outn)
@@ -59,6 +85,8 @@ let clk = v(clk)
 let rst = v(rst)
 let bs = v(bs)
 wrdata conversion.txt clk rst bs vout
+eprvcd d_mod_rst d_chop d_valid d_s2_18 d_s2_17 d_s2_16 d_s2_15 d_s2_14 d_s2_13 d_s2_12 d_s2_11 d_s2_10
++ d_s2_9 d_s2_8 d_s2_7 d_s2_6 d_s2_5 d_s2_4 d_s2_3 d_s2_2 d_s2_1 d_s2_0 > decimator.vcd
 meas tran idd_avg avg i(vdd) from=18.5u to=146.5u
 meas tran iddd_avg avg i(vddd) from=18.5u to=146.5u
 let idd_ua = -idd_avg * 1e6

@@ -225,6 +225,8 @@ run in the stock build is in README.md.
      - 120,672
      - 466
 
+These runs used the schematic core, before dvbe_core was drawn; since then every bench
+simulates its extraction, and README.md gives the readings of the drawn core.
 The commands were ``signoff sim signoff/pautherm.toml conversion --corner
 tt,slow_cold,fast_hot``, ``signoff sim signoff/pautherm.toml conversion
 --corner tt --at temp=-40,0,50,85,125`` and the mismatch run of ``make

@@ -254,9 +254,15 @@ are from the schematic.
      - The stability bench loads one buffer with the P1 network (about
        10 pF) and one with the P2 network, and opens each loop with the
        same probes as A1 and A2. The margins are 88.7 to 90.2 degrees at
-       the three corners. The decimator in the run waits for the decimator.
-     - vcm_buffer_stability row of the project's own; the decimator part
-       is pending
+       the three corners. The conversion deck runs rtl/sinc2_decimator.sv
+       in Icarus through d_cosim: it takes CLK and BS at the pins through
+       bridges, drives RST and CHOP through 50 ohm, releases RST 4 ns
+       after the CLK edge at 18 us and toggles CHOP after decisions 32 and
+       96. Its s2 equals the post script's own count of BS at every corner
+       (faster build, on a scratch copy, before the sign-off run).
+     - vcm_buffer_stability row of the project's own; the conversion
+       rows, whose post script fails a run where decimator_s2 and
+       counted_s2 differ
 
 Review of the transient and of ICORR under mismatch
 ---------------------------------------------------

@@ -1,4 +1,5 @@
-"""Reading of the conversion bench: bitstream, untrimmed temperature, start-up time.
+"""Reading of the conversion bench: bitstream, untrimmed temperature, start-up time,
+and the RTL decimator's S2 against the S2 of the bitstream.
 
 Run by signoff after each run of benches/conversion.sp, in the project's root, with
 SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDDD set. It prints figures as "name = value".
@@ -11,9 +12,11 @@ from pathlib import Path
 import numpy as np
 
 from pautherm import reading
-from pautherm.waveform import WaveformError, crossings, read_table, sample
+from pautherm.waveform import WaveformError, crossings, final_levels, read_table, sample
 
 TABLE = "conversion.txt"
+DECIMATOR = "decimator.vcd"
+S2_WIDTH = 19
 CYCLES = 128
 VREF = 1.2              # REFP - REFN, as the fixed map assumes
 INPUT_RATIO = 8.0       # Cin / Cref
@@ -96,7 +99,23 @@ def measure(table, true_temperature, vddd, coefficients=None):
         "release_us": release * 1e6,
         "release_margin_us": (release - settle) * 1e6,
         "vout_final_mv": final * 1e3,
+        "counted_s2": reading.weighted_sum(bits),
     }
+
+
+def decimator_s2(path):
+    """The s2 that the decimator holds at the end of the run, from the VCD of its outputs."""
+    levels = final_levels(path)
+    names = ["d_valid", *(f"d_s2_{bit}" for bit in range(S2_WIDTH))]
+    missing = [name for name in names if name not in levels]
+    if missing:
+        raise ConversionError(f"{path} has no {', '.join(missing)}")
+    unknown = [name for name in names if levels[name] not in "01"]
+    if unknown:
+        raise ConversionError(f"{path}: {', '.join(unknown)} ends neither 0 nor 1")
+    if levels["d_valid"] != "1":
+        raise ConversionError(f"{path}: the decimator never set valid")
+    return sum(int(levels[f"d_s2_{bit}"]) << bit for bit in range(S2_WIDTH))
 
 
 def environment(name):
@@ -116,11 +135,15 @@ def main(argv=None):
         if not str(folder):
             raise ConversionError("SIGNOFF_DIR is not set")
         figures = measure(folder / TABLE, environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDDD"))
+        figures["decimator_s2"] = decimator_s2(folder / DECIMATOR)
     except (ConversionError, WaveformError, reading.ReadingError) as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if figures["decimator_s2"] != figures["counted_s2"]:
+        print(f"conversion: the decimator's S2 is {figures['decimator_s2']}, the bitstream's {figures['counted_s2']}", file=sys.stderr)
+        return 1
     return 0
 
 

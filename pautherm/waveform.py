@@ -57,3 +57,36 @@ def crossings(time, signal, threshold, direction):
 
 def sample(time, signal, at):
     return np.interp(at, time, signal)
+
+
+def final_levels(path):
+    """The last level of each one-bit signal in a VCD file, as ngspice's eprvcd writes it: '0', '1', 'x' or 'z'."""
+    path = Path(path)
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    names, levels, position = {}, {}, 0
+
+    while position < len(words) and words[position] != "$enddefinitions":
+        if words[position] == "$var":
+            declaration = words[position + 1:position + 6]
+            if len(declaration) < 5 or declaration[4] != "$end":
+                raise WaveformError(f"{path}: a $var declaration is cut short")
+            if declaration[1] != "1":
+                raise WaveformError(f"{path}: {declaration[3]} is {declaration[1]} bits wide, not one")
+            names[declaration[2]] = declaration[3]
+            position += 6
+        else:
+            position += 1
+    if position == len(words):
+        raise WaveformError(f"{path} has no $enddefinitions")
+
+    for word in words[position + 2:]:
+        if word in ("$dumpvars", "$end") or word.startswith("#"):
+            continue
+        level, code = word[0].lower(), word[1:]
+        if level not in "01xz" or code not in names:
+            raise WaveformError(f"{path}: cannot read the value change {word!r}")
+        levels[names[code]] = level
+    return levels

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from pautherm import conversion, loop
-from pautherm.waveform import WaveformError, crossings, read_table
+from pautherm import conversion, loop, reading
+from pautherm.waveform import WaveformError, crossings, final_levels, read_table
+
+CASES = Path(__file__).parent / "cases"
 
 VDDD = 1.2
 PERIOD = 1e-6
@@ -38,6 +42,19 @@ def write_table(path, bits, vout=None, stop=None):
         handle.write(" time clk rst bs vout\n")
         for row in zip(time, clock(time), reset, bitstream, vout):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def write_vcd(path, s2, valid=1, end=146e-6):
+    """The decimator's outputs as eprvcd writes them: all low at the start, then s2 and valid."""
+    names = ["d_mod_rst", "d_chop", "d_valid", *(f"d_s2_{bit}" for bit in reversed(range(conversion.S2_WIDTH)))]
+    codes = {name: chr(33 + index) for index, name in enumerate(names)}
+    final = {"d_mod_rst": 1, "d_chop": 0, "d_valid": valid} | {f"d_s2_{bit}": (s2 >> bit) & 1 for bit in range(conversion.S2_WIDTH)}
+    lines = ["$date today $end", "$version ngspice 45 $end", "$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {codes[name]} {name} $end" for name in names]
+    lines += ["$enddefinitions $end", "$dumpvars", *(f"0{codes[name]}" for name in names), "$end", f"#{round(end * 1e12)}"]
+    lines += [f"1{codes[name]}" for name in names if final[name]]
+    path.write_text("\n".join(lines) + "\n\n")
     return path
 
 
@@ -127,9 +144,7 @@ def test_missing_file_fails_with_message(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("case", ["conversion_garbled.txt", "conversion_no_bs.txt", "conversion_short_row.txt"])
 def test_garbled_tables_fail(tmp_path, monkeypatch, capsys, case):
-    from pathlib import Path
-    source = Path(__file__).parent / "cases" / case
-    (tmp_path / conversion.TABLE).write_text(source.read_text())
+    (tmp_path / conversion.TABLE).write_text((CASES / case).read_text())
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     assert conversion.main([str(tmp_path)]) == 1
@@ -164,3 +179,75 @@ def test_release_margin_is_release_minus_settling(tmp_path):
     figures = conversion.measure(path, 100.0, VDDD, LINEAR_MAP)
     assert figures["release_margin_us"] == pytest.approx(figures["release_us"] - figures["settle_us"])
     assert figures["release_margin_us"] < 0
+
+
+# DECIMATOR AGAINST THE BITSTREAM
+
+def test_decimator_s2_is_read_from_its_bits(tmp_path):
+    assert conversion.decimator_s2(write_vcd(tmp_path / "d.vcd", 0b101_0000_0000_0110_1001)) == 0b101_0000_0000_0110_1001
+
+
+def test_decimator_that_never_set_valid_fails(tmp_path):
+    with pytest.raises(conversion.ConversionError, match="valid"):
+        conversion.decimator_s2(write_vcd(tmp_path / "d.vcd", 4000, valid=0))
+
+
+def test_both_sums_are_printed_and_agree(tmp_path, monkeypatch, capsys):
+    bits = loop.decisions(0.4, 128)
+    write_table(tmp_path / conversion.TABLE, bits)
+    write_vcd(tmp_path / conversion.DECIMATOR, reading.weighted_sum(bits))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert f"decimator_s2 = {reading.weighted_sum(bits)}\n" in out
+    assert f"counted_s2 = {reading.weighted_sum(bits)}\n" in out
+
+
+def test_sums_that_differ_fail(tmp_path, monkeypatch, capsys):
+    bits = loop.decisions(0.4, 128)
+    write_table(tmp_path / conversion.TABLE, bits)
+    write_vcd(tmp_path / conversion.DECIMATOR, reading.weighted_sum(bits) + 1)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "decimator_s2" in captured.out and "counted_s2" in captured.out
+    assert "the decimator's S2" in captured.err
+
+
+def test_missing_decimator_file_fails(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / conversion.TABLE, loop.decisions(0.4, 128))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "cannot read" in captured.err
+
+
+def test_decimator_of_the_typical_run():
+    assert conversion.decimator_s2(CASES / "decimator_tt.vcd") == 2788
+
+
+@pytest.mark.parametrize("case, message", [
+    ("decimator_unknown.vcd", "neither 0 nor 1"),
+    ("decimator_no_valid.vcd", "has no d_valid"),
+    ("decimator_garbled.vcd", "cannot read the value change"),
+])
+def test_garbled_decimator_files_fail(case, message):
+    with pytest.raises((conversion.ConversionError, WaveformError), match=message):
+        conversion.decimator_s2(CASES / case)
+
+
+def test_wider_signal_fails(tmp_path):
+    path = tmp_path / "d.vcd"
+    path.write_text("$var wire 19 ! d_s2 $end\n$enddefinitions $end\n#0\nb0 !\n")
+    with pytest.raises(WaveformError, match="19 bits wide"):
+        final_levels(path)
+
+
+def test_last_change_of_a_signal_wins(tmp_path):
+    path = tmp_path / "d.vcd"
+    path.write_text("$var wire 1 ! a $end\n$enddefinitions $end\n$dumpvars\n0!\n$end\n#10\n1!\n#20\nx!\n")
+    assert final_levels(path) == {"a": "x"}

@@ -49,7 +49,7 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 
 ## Conversion timing and reading
 
-RST must be released just after a rising edge of CLK (20 ns after it in the conversion
+RST must be released just after a rising edge of CLK (4 ns after it in the conversion
 bench) and must stay high for at least one full clock period before. The comparator
 decides at every falling edge of CLK, and the second integrator's state that it sees has
 settled in the preceding low phase. The first decision of a conversion, d[0], is made at
@@ -59,9 +59,16 @@ The decimator samples BS at that edge and at the N - 1 rising edges after it.
 CHOP must change just after a CLK rising edge, like RST. It goes high after decision
 N/4 and low after decision 3N/4, at the rising edges that follow those decisions, so the
 first integrator's amplifier offset enters the reading with the signs + - - +. The
-modulator retimes CHOP into P1, when the summing nodes are isolated. The conversion bench
-starts CLK at 10 µs, once VDD has ramped, releases RST at 18.02 µs, after the core has
-settled at every corner, and drives CHOP from a bench source through 50 Ω.
+modulator retimes CHOP into P1, when the summing nodes are isolated.
+
+In the conversion bench the RTL decimator, rtl/sinc2_decimator.sv, drives RST and CHOP.
+It runs in Icarus Verilog through ngspice's d_cosim, behind benches/conversion_decimator.sv,
+which gathers its ports into one input and one output vector. Each run compiles the RTL
+with iverilog into its own folder before the transient. The bench starts CLK at 10 µs,
+once VDD has ramped, and the host's start pulse makes the decimator release RST at
+18.004 µs, after the core has settled at every corner. The post script reads the
+decimator's s2 from the run's decimator.vcd beside the S2 that it counts from BS, prints
+both as decimator_s2 and counted_s2, and fails the run if they differ or either is missing.
 
 The modulator input is x = 8·VOUT/VREF, with VREF = REFP - REFN. A conversion of N
 decisions reads
@@ -236,7 +243,9 @@ plan's 200, and CI took 1225 s on 8 cores against the aim of 30 minutes.
 
 `signoff` must be installed; it is the project's sign-off tool, and only a run whose
 last line is SIGNOFF PASS is signed off. ngspice 45 with the IHP SG13G2 PDK under
-`PDK_ROOT` and Python 3 with NumPy are needed too.
+`PDK_ROOT` and Python 3 with NumPy are needed too. The conversion bench also needs Icarus
+Verilog (iverilog) and ngspice's Icarus interface, ivlng.so, ivlng.vpi and libvvp.so in
+ngspice's library folder, which d_cosim loads.
 
 On a fresh machine, a conversion at the typical corner, with its reading:
 
@@ -263,11 +272,13 @@ build/flow/ and takes about 2.5 CPU minutes on one thread, most of it in detaile
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
-| benches/ | ngspice decks: linearity, supply, stability, icorr_loop, chopper, sampling_kick, conversion, clocking, modulator, and the npn13G2 characterisation deck |
-| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher, the results and CPU tables, and the reader of the flow's reports |
+| benches/ | ngspice decks: linearity, supply, stability, icorr_loop, chopper, sampling_kick, conversion, clocking, modulator, and the npn13G2 characterisation deck; the decimator's d_cosim wrapper |
+| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher, the results and CPU tables, the decimator bench and its cases, and the reader of the flow's reports |
+| layout/ | the KLayout script of dvbe_core, its block files, and the script of the layout picture |
+| rtl/ | the sinc² decimator |
 | flow/ | the decimator's ORFS configuration, SDC, track and global-routing hooks for ihp-sg13g2, and the script that runs the flow |
-| tests/ | unit tests of the scripts, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | unit tests of the scripts, the decimator's Icarus testbench and reset test (tests/decimator/), inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the configurations (the whole IP, and the drawn core alone), the locked limits and the pending list |
 | doc/ | design review and design failures |
 
 benches/clocking.sp (clock_gen and comparator at bench levels) is a bench of the
