@@ -5,7 +5,9 @@ cd "$(dirname "$0")/.."
 work=$PWD/build/flow
 
 # TOOLS
-if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+# The machine image keeps OpenROAD-flow-scripts in /opt/orfs when FLOW_HOME is not set.
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+if [ ! -f "$FLOW_HOME/Makefile" ]; then
     echo "flow: FLOW_HOME does not point at the OpenROAD-flow-scripts flow folder" >&2
     exit 1
 fi

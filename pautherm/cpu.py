@@ -2,10 +2,12 @@
 
     python3 -m pautherm.cpu build/signoff/pautherm/spec --cpu build/cpu_seconds.csv --run "..."
 
-The CPU seconds of each run come from the table that pautherm.cpu_watch wrote during
-the run, keyed by the run's deck; ngspice's `rusage all` reports elapsed time only. The
-time points come from the rusage report in each run folder's run.log. The part of
-README.md between the two CPU markers is replaced.
+The CPU seconds of each ngspice run come from the table that pautherm.cpu_watch wrote
+during the run, keyed by the run's deck; ngspice's `rusage all` reports elapsed time only.
+The time points come from the rusage report in each run folder's run.log. A command bench
+(the decimator's Icarus bench, the ORFS flow) prints its own children's CPU time as
+"NAME CPU time: X s" in its command.log. The part of README.md between the two CPU markers
+is replaced.
 """
 
 import re
@@ -20,6 +22,7 @@ END = "<!-- end of cpu -->"
 
 RUSAGE = re.compile(r"^Total elapsed time \(seconds\) = ", re.MULTILINE)
 POINTS = re.compile(r"^Transient timepoints = (\d+)\s*$", re.MULTILINE)
+COMMAND_CPU = re.compile(r"^\S+ CPU time: ([0-9.]+) s", re.MULTILINE)
 
 
 class CpuError(ValueError):
@@ -46,13 +49,28 @@ def run_seconds(deck, cpu):
     return cpu[key]
 
 
+def command_seconds(log):
+    """CPU seconds that a command bench printed in its command.log."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise CpuError(f"cannot read {log}: {error}") from error
+    found = COMMAND_CPU.findall(text)
+    if len(found) != 1:
+        raise CpuError(f"{log} gives its CPU time {len(found)} times, not once")
+    return float(found[0])
+
+
 def bench_table(folder, cpu):
-    """Bench name to a list of (run, seconds, points), for every run folder with a run.log."""
+    """Bench name to a list of (run, seconds, points), for every run folder with a run.log or a command.log."""
     folder = Path(folder)
     benches = {}
     for log in sorted(folder.glob("*/*/run.log")):
         bench, run = log.parent.parent.name, log.parent.name
         benches.setdefault(bench, []).append((run, run_seconds(log.parent / "run.sp", cpu), run_points(log)))
+    for log in sorted(folder.glob("*/*/command.log")):
+        bench, run = log.parent.parent.name, log.parent.name
+        benches.setdefault(bench, []).append((run, command_seconds(log), None))
     if not benches:
         raise CpuError(f"{folder} holds no run logs")
     return benches

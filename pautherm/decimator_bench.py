@@ -1,4 +1,5 @@
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -118,6 +119,8 @@ def main(argv=None):
         return 1
     print(f"mismatches = {mismatches}")
     print(f"unknown_outputs = {unknown_outputs}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"decimator CPU time: {children.ru_utime + children.ru_stime:.1f} s", file=sys.stderr)
     return 0
 
 

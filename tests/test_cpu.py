@@ -72,3 +72,22 @@ def test_readme_block_is_replaced(tmp_path):
     assert cpu.main([str(tmp_path / "spec"), "--cpu", str(tmp_path / "cpu.csv"), "--run", "test run", "--readme", str(readme)]) == 0
     text = readme.read_text()
     assert "old" not in text and "From `test run`." in text and text.endswith(f"{cpu.END}\nafter\n")
+
+
+def test_command_bench_gives_its_own_cpu(tmp_path):
+    seconds = {}
+    _run(tmp_path, "conversion", "tt", 600, seconds)
+    flow = tmp_path / "flow" / "tt"
+    flow.mkdir(parents=True)
+    (flow / "command.log").write_text("flow CPU time: 135.8 s (user 123.9 s, system 11.9 s)\nsetup_slack_ns = 5.5\n")
+    rows = cpu.table(tmp_path, seconds)
+    assert "| flow | 1 | tt | 2.3 | 2.3 |  |" in rows
+    assert rows[-1] == "| all | 2 | | | 12.3 | |"
+
+
+def test_command_bench_without_cpu_line_fails(tmp_path):
+    flow = tmp_path / "flow" / "tt"
+    flow.mkdir(parents=True)
+    (flow / "command.log").write_text("setup_slack_ns = 5.5\n")
+    with pytest.raises(cpu.CpuError):
+        cpu.table(tmp_path, {})
