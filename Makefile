@@ -6,7 +6,7 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion flow reading decimator decimator_case map results cpu sweep clean
+.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion flow reading decimator decimator_case map results cpu plots sweep clean
 
 check: test signoff
 
@@ -85,6 +85,9 @@ results: $(PYTHON)
 
 cpu: $(PYTHON)
 	$(PYTHON) -m pautherm.cpu build/signoff/pautherm/spec --cpu build/cpu_seconds.csv --run "$(RUN)"
+
+plots: $(PYTHON)
+	$(PYTHON) -m pautherm.plots build/signoff/pautherm/spec --out doc --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -85,3 +85,23 @@ def test_benches_on_a_drawn_cell_name_its_extraction(tmp_path):
     text = readme.read_text()
     assert "| 0.1 | 0.4 | met | core extracted, other blocks schematic |" in text
     assert "| -9 | 22 | met | schematic |" in text
+
+
+def test_rst_copy_is_a_csv_table(tmp_path):
+    readme = setup(tmp_path)
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"Sheet\n=====\n\n{results.RST_BEGIN}\nstale\n{results.RST_END}\n\nrest\n")
+    arguments = ["--readme", str(readme), "--limits", "", "--rst", str(sheet)]
+    assert results.main([str(tmp_path), "--run", "signoff run X", *arguments]) == 0
+    text = sheet.read_text()
+    assert "stale" not in text and text.endswith("rest\n")
+    assert ".. csv-table::" in text and "From ``signoff run X``." in text
+    assert '   "conversion", "-2 .. 2", "0.4", "C", "tt", "0.1", "0.4", "met", "schematic"' in text
+
+
+def test_rst_without_markers_fails(tmp_path):
+    readme = setup(tmp_path)
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text("Sheet\n")
+    arguments = ["--readme", str(readme), "--limits", "", "--rst", str(sheet)]
+    assert results.main([str(tmp_path), "--run", "X", *arguments]) == 1
