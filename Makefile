@@ -6,7 +6,7 @@ CORNER ?= tt
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion flow reading decimator decimator_case map results cpu plots sweep clean
+.PHONY: check test gds layout_png signoff lock linearity supply stability icorr_loop clocking chopper sampling_kick conversion model flow reading decimator decimator_case map results cpu plots sweep clean
 
 check: test signoff
 
@@ -37,7 +37,7 @@ lock:
 	signoff lock
 
 # BENCHES AT ONE CORNER
-linearity supply stability icorr_loop clocking chopper sampling_kick conversion:
+linearity supply stability icorr_loop clocking chopper sampling_kick conversion model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # WHOLE-CHAIN RUNS OUTSIDE CI

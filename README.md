@@ -259,7 +259,7 @@ All tests, unit tests first and then the whole sign-off run:
 
 `make check` sets up a Python environment with pytest in build/venv on its first run,
 because the machine's python3 has none. A bench at one corner, while designing: `make linearity CORNER=slow_cold` (also `supply`,
-`stability`, `sampling_kick`, `conversion`). `make map` refits the fixed map.
+`stability`, `sampling_kick`, `conversion`, `model`). `make map` refits the fixed map.
 
 `make flow` takes rtl/sinc2_decimator.sv through the stock OpenROAD-flow-scripts flow
 (under `FLOW_HOME`) on ihp-sg13g2 into build/flow/, and prints the worst setup and hold
@@ -267,13 +267,25 @@ slack over the slow and fast corners and the detailed router's violation count. 
 `flow` bench of the configuration runs the same script. A run starts from an empty
 build/flow/ and takes about 2.5 CPU minutes on one thread, most of it in detailed routing.
 
+The `model` bench (`python3 -m pautherm.model_bench`) takes the model's parameters from
+block runs at the run's corner, each a deck that it writes into the run folder on
+signoff's header and netlist: a DC sweep of ptat_bias and dvbe_core from 125 to -40 °C
+with the linearity bench's loads, the .noise integral of V(OUTP, OUTN) from 1 Hz to
+1 GHz at the corner's temperature, both integrator amplifiers in open loop with their
+common-mode feedback closed at DC (offset as the differential input that balances the
+outputs, DC gain by .tf there), and the capacitor ratios of design/sd_modulator.sp from
+the area and perimeter of each cap_cmim. A mismatch sample makes these three simulations
+only. The run without a seed also runs benches/conversion.sp as it stands, on the same
+netlist, and prints the model's noise-free 128-cycle reading minus the transistors' as
+agreement_c.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block |
 | benches/ | ngspice decks: linearity, supply, stability, icorr_loop, chopper, sampling_kick, conversion, clocking, modulator, and the npn13G2 characterisation deck; the decimator's d_cosim wrapper |
-| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher, the results and CPU tables, the decimator bench and its cases, and the reader of the flow's reports |
+| pautherm/ | the reading (sinc² weighting and fixed map), the conversion post script, the map fit, the CPU watcher, the results and CPU tables, the decimator bench and its cases, the model bench, and the reader of the flow's reports |
 | layout/ | the KLayout script of dvbe_core, its block files, and the script of the layout picture |
 | rtl/ | the sinc² decimator |
 | flow/ | the decimator's ORFS configuration, SDC, track and global-routing hooks for ihp-sg13g2, and the script that runs the flow |
