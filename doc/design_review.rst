@@ -213,20 +213,28 @@ are from the schematic.
        N = 128 and 4 mK at N = 1000 for the model to carry.
      - chopper_residual row of the project's own (1.07 µV worst); one
        conversion at tt with a fixed mismatch seed, with and without
-       chopping (doc/failures.rst); the model's untrimmed spread waits for
-       the model. The stability bench's integrator loops contain the
-       chopper switches (entry T1 of the next table).
+       chopping (doc/failures.rst); the model bench's untrimmed_error_27c_c
+       over the 30 samples of the inaccuracy row carries each sample's OTA
+       offsets with the + - - + signs (18 °C rms, almost all of it the
+       core's slope spread; CI run of bfb79e6). The stability bench's
+       integrator loops contain the chopper switches (entry T1 of the next
+       table).
    * - T2
      - Trim noise taken at 1σ.
      - serious
      - Each trim point averages four 1000-cycle readings with the sample's
        own noise.
-     - the model's trimmed_error_c (pending part model)
+     - inaccuracy: the model bench's trimmed_error_c, with each sample's
+       noise drawn from its own fixed seed, -0.25 to +0.27 °C (mean and 3
+       sigma of 30 samples at tt, CI run of bfb79e6)
    * - T3
      - Resolution budget counted two core samples per cycle.
      - serious
      - The model folds the full-band .noise integral once per cycle.
-     - the model's resolution_mk (pending part model)
+     - resolution: the model bench's resolution_mk from the .noise
+       integral folded once per cycle, kT/C of 4 pF and quantization,
+       28.8 mK worst (fast_hot), checked in tests/test_model.py against
+       the spread of 30 simulated readings
    * - T4
      - CPU, and RST released at 20 µs before the core had settled.
      - serious

@@ -881,3 +881,41 @@ Stability operating point at slow_cold on the extracted core
    gives .nodeset guesses for the bias, core and opened-loop nodes, taken
    from the slow_cold operating point of the extracted core, and all
    three corners converge by dynamic gmin stepping (faster build).
+
+Decimator and model
+-------------------
+
+XSPICE devices cut trtol for the whole chain
+   The first conversion run with the decimator in d_cosim took 216,611
+   accepted points at tt against 120,849 without it, with the same
+   bitstream: once a deck holds an XSPICE A device, ngspice lowers trtol
+   from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+   devices"). The deck sets xtrtol to 7, and the run then took 120,919
+   points (faster build).
+
+Clock tree over the fanout limit
+   With CTS_BUF_DISTANCE = 100 µm the decimator's die was so small that
+   the clock tree got no branch buffers, and the root buffer drove all 16
+   leaf buffers against the kit's fanout limit of 8. At 50 µm the tree
+   has three levels of 21 buffers, each driving four.
+
+Noise run refused under KLU
+   The model bench's .noise deck stopped with "Noise simulation is not
+   (yet) supported with 'option KLU'". Where KLU was selected was not
+   traced; the deck now sets option sparse before the analysis, so the
+   noise run does not depend on the solver that the build or the header
+   chooses.
+
+Compensation ratio lower on the extracted core
+   On the drawn core the stretch row compensation_stretch reads 1.73 at
+   fast_hot against 2.77 for the same bench on the schematic core
+   (``signoff sim signoff/pautherm.toml linearity --corner fast_hot``
+   with and without ``--schematic``, faster build). The nonlinearity
+   with R3 grows from -18.7 to -27.4 mK at the hot end, while the
+   nonlinearity with R3 shorted falls from 73.6 to 61.9 mK peak to peak.
+   The hot end points to a term that grows with temperature; the
+   extracted devices differ from the schematic in their junction areas
+   and in the finger widths of the base drivers (5 µm fingers for the
+   10/1 NMOS devices, 2.5 µm for the input pairs). The cause was not
+   isolated and no fix was tried yet; the nonlinearity row itself is
+   met on the extraction at every corner.

@@ -58,6 +58,10 @@ def drawn_benches(config):
     found = {}
     for bench in settings.get("bench", []):
         if "deck" not in bench:
+            cells = bench.get("cell", [])
+            used = [cell for cell in drawn if cell in ([cells] if isinstance(cells, str) else cells)]
+            if used:
+                found[bench["name"]] = used
             continue
         text, pending, seen = "", [root / bench["deck"]], set()
         while pending:

@@ -77,6 +77,7 @@ def test_benches_on_a_drawn_cell_name_its_extraction(tmp_path):
         '[[cell]]\nname = "core"\nlayout = "core.gds"\n'
         '[[bench]]\nname = "conversion"\ndeck = "benches/conversion.sp"\n'
         '[[bench]]\nname = "other"\ndeck = "benches/other.sp"\n'
+        '[[bench]]\nname = "model"\ncommand = "python3 -m model"\ncell = ["core", "block"]\n'
         '[[spec]]\nname = "conversion"\nfigure = "conversion.error_c"\n'
         '[[spec]]\nname = "nonlinearity"\nfigure = "other.nonlinearity_mk"\n'
     )
@@ -105,3 +106,14 @@ def test_rst_without_markers_fails(tmp_path):
     sheet.write_text("Sheet\n")
     arguments = ["--readme", str(readme), "--limits", "", "--rst", str(sheet)]
     assert results.main([str(tmp_path), "--run", "X", *arguments]) == 1
+
+
+def test_command_bench_on_a_drawn_cell_names_its_extraction(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    config = tmp_path / "signoff" / "config.toml"
+    config.write_text(
+        '[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+        '[[bench]]\nname = "model"\ncommand = "python3 -m model"\ncell = ["core", "block"]\n'
+        '[[bench]]\nname = "logic"\ncommand = "python3 -m logic"\n'
+    )
+    assert results.drawn_benches(config) == {"model": ["core"]}
