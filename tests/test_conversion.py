@@ -226,18 +226,37 @@ def test_missing_decimator_file_fails(tmp_path, monkeypatch, capsys):
     assert "cannot read" in captured.err
 
 
-def test_decimator_of_the_typical_run():
-    assert conversion.decimator_s2(CASES / "decimator_tt.vcd") == 2788
+def test_decimator_of_the_typical_run(tmp_path):
+    # s2 of the tt conversion run of bfb79e6, which counted_s2 matched
+    assert conversion.decimator_s2(write_vcd(tmp_path / "d.vcd", 2788)) == 2788
 
 
-@pytest.mark.parametrize("case, message", [
-    ("decimator_unknown.vcd", "neither 0 nor 1"),
-    ("decimator_no_valid.vcd", "has no d_valid"),
-    ("decimator_garbled.vcd", "cannot read the value change"),
-])
-def test_garbled_decimator_files_fail(case, message):
+def _damaged(path, damage):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(damage(lines)) + "\n")
+    return path
+
+
+def _code(lines, name):
+    return next(line.split()[3] for line in lines if line.endswith(f" {name} $end"))
+
+
+DAMAGES = {
+    "unknown": (lambda lines: [f"x{line[1:]}" if line == f"1{_code(lines, 'd_s2_11')}" else line for line in lines],
+                "neither 0 nor 1"),
+    "no_valid": (lambda lines: [line for line in lines if " d_valid " not in line and line[1:] != _code(lines, "d_valid")],
+                 "has no d_valid"),
+    "garbled": (lambda lines: [f"l{line[1:]}" if line == f"1{_code(lines, 'd_s2_11')}" else line for line in lines],
+                "cannot read the value change"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DAMAGES))
+def test_garbled_decimator_files_fail(tmp_path, case):
+    damage, message = DAMAGES[case]
+    path = _damaged(write_vcd(tmp_path / "d.vcd", 2788), damage)
     with pytest.raises((conversion.ConversionError, WaveformError), match=message):
-        conversion.decimator_s2(CASES / case)
+        conversion.decimator_s2(path)
 
 
 def test_wider_signal_fails(tmp_path):
