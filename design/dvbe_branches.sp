@@ -1,6 +1,6 @@
 * dvbe_branches
 * Q1 BRANCH: M1, M3, Q1, R3 AND THE A1 REPLICA JUNCTIONS
-* Every npn13G2 of the core keeps the kit's self-heating, as the extracted core will.
+* Every npn13G2 of the core keeps the kit's self-heating, as the extracted core does.
 .subckt dvbe_q1 VDD VSS VBP VBPC C1 T B1 RA RB
 xm1 s1 VBP VDD VDD sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; L=8u: matching and rout
 xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: holds the 1:1:1 ratio against C1 moving with temperature
