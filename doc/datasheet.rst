@@ -240,7 +240,7 @@ Run times
 ---------
 
 CPU times of every bench, in the stock ngspice build, are in README.md. One whole-chain
-conversion transient takes about 20 CPU minutes on a quiet machine and 27 to 30 with six
+conversion transient takes about 20 CPU minutes in the stock build on a quiet machine and 27 to 30 with six
 running together, as in CI, where all runs of the CI run of bfb79e6 took 204.7 CPU
 minutes and 1942 s on 8 cores. The decimator's ORFS run took 2.7 CPU minutes in that run and
 routed 583 cells.

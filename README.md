@@ -239,7 +239,7 @@ From `signoff run signoff/pautherm.toml of commit bfb79e6 in .ci/run on a clean 
 
 The whole-chain transient is the cost. Six of them run in one CI run, three in the
 conversion bench and three in the model bench's agreement runs, because benches share
-no results. With the six running together on eight cores each took 27 to 30 CPU minutes,
+no results. With the six running together on eight cores each took 27 to 30 CPU minutes in the stock build,
 against 20.0 in the CI run of 0d91ed9, where three ran together: CPU time grows with the
 machine's load. All runs add up to 204.7 CPU minutes, over the plan's 200, and CI took
 1942 s on 8 cores. Both are on the pending list (cpu_conversion, cpu_total). Looser step
