@@ -102,82 +102,84 @@ rusage all
 """
 
 AMPLIFIERS = """\
-* SUPPLIES, PHASES AND BIAS
-* Both amplifiers are held in P2, with ideal 2 uA bias currents from a cascoded PMOS output.
-vsupply vdd 0 {vdd}
-vcmsource vcm 0 {vdd/2}
+* SUPPLY, BIAS AND COMMON-MODE REFERENCE
+* The amplifiers take IB1 and IB2 of ptat_bias, and VCM from the buffer on IB3, as
+* in the modulator. ICORR flows into a source at about the core's node voltage.
+vsupply vdd 0 dc {vdd} ac 1
+xbias vdd 0 vbp vbpc icorr ib1 ib2 ib3 ptat_bias
+vicorr icorr 0 0.7
+xvcm vdd 0 vcm ib3 vcm_buffer
+
+* PHASES
+* Both integrators are held in P2, the charge transfer.
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
-ib1 vdd bias1 2u
-rib1 vdd bias1 100meg
-ib2 vdd bias2 2u
-rib2 vdd bias2 100meg
 
-* DIFFERENTIAL INPUTS ABOUT VCM
-vdiff1 d1 0 dc 0
-einp1 inp1 vcm d1 0 0.5
-einn1 inn1 vcm d1 0 -0.5
-vdiff2 d2 0 dc 0
-einp2 inp2 vcm d2 0 0.5
-einn2 inn2 vcm d2 0 -0.5
+* FIRST INTEGRATOR IN P2
+* The input plates' bottoms are shorted and the reference plates sit on a quiet
+* node, so each summing node sees Cin1 + Cref1 to AC ground, as in the transfer.
+xin1p ab1 inp1 cap_cmim w=12.87u l=12.87u m=16
+xin1n ab1 inn1 cap_cmim w=12.87u l=12.87u m=16
+xref1p vcm inp1 cap_cmim w=12.87u l=12.87u
+xref1n vcm inn1 cap_cmim w=12.87u l=12.87u
+xint1p outp1 inn1 cap_cmim w=12.87u l=12.87u m=4
+xint1n outn1 inp1 cap_cmim w=12.87u l=12.87u m=4
+cout1p outp1 0 50f   $ chopper switches and wire
+cout1n outn1 0 50f   $ chopper switches and wire
+xota1 vdd 0 inp1 inn1 outp1 outn1 ib1 vcm p1 p1b p2 p2b integrator_ota mult=2
 
-* FIRST AND SECOND INTEGRATOR AMPLIFIERS, OPEN LOOP
-xota1 vdd 0 inp1 inn1 outp1 outn1 bias1 vcm p1 p1b p2 p2b integrator_ota mult=2
-xota2 vdd 0 inp2 inn2 outp2 outn2 bias2 vcm p1 p1b p2 p2b integrator_ota mult=1
+* SECOND INTEGRATOR IN P2
+xin2p vcm inp2 cap_cmim w=12.87u l=12.87u m=2
+xin2n vcm inn2 cap_cmim w=12.87u l=12.87u m=2
+xref2p vcm inp2 cap_cmim w=12.87u l=12.87u
+xref2n vcm inn2 cap_cmim w=12.87u l=12.87u
+xint2p outp2 inn2 cap_cmim w=12.87u l=12.87u m=2
+xint2n outn2 inp2 cap_cmim w=12.87u l=12.87u m=2
+cout2p outp2 0 50f   $ comparator and wire
+cout2n outn2 0 50f   $ comparator and wire
+xota2 vdd 0 inp2 inn2 outp2 outn2 ib2 vcm p1 p1b p2 p2b integrator_ota mult=1
 
-* COMMON-MODE FEEDBACK AT DC
-* CMC sees only capacitors, so it is set as the switched-capacitor loop settles it,
-* through 1 Gohm as in the stability bench.
-bcm1 cmc1 0 v=v(bias1)+0.5*(v(outp1)+v(outn1))-v(vcm)
-rcm1 cmc1 xota1.cmc 1g
-bcm2 cmc2 0 v=v(bias2)+0.5*(v(outp2)+v(outn2))-v(vcm)
-rcm2 cmc2 xota2.cmc 1g
+* DC PATHS
+* The summing nodes, the shorted plates and CMC have no DC path of their own. Each
+* amplifier is closed at DC by its feedback resistors, so its differential output
+* settles at minus its offset; vtest1 and vtest2 give the closed-loop gain A/(1 + A).
+* The resistors make no noise, because they stand for charge that the switches hold.
+vtest1 outn1 fbn1 dc 0
+rfb1p fbn1 inp1 1e10 noisy=0
+rfb1n outp1 inn1 1e10 noisy=0
+rab1 ab1 vcm 1e10 noisy=0
+vtest2 outn2 fbn2 dc 0
+rfb2p fbn2 inp2 1e10 noisy=0
+rfb2n outp2 inn2 1e10 noisy=0
+bcm1 cmc1 0 v=v(ib1)+0.5*(v(outp1)+v(outn1))-v(vcm)
+rcm1 cmc1 xota1.cmc 1g noisy=0
+bcm2 cmc2 0 v=v(ib2)+0.5*(v(outp2)+v(outn2))-v(vcm)
+rcm2 cmc2 xota2.cmc 1g noisy=0
 
 .control
 set num_threads=1
-save outp1 outn1 outp2 outn2
 
-* BALANCE, COARSE THEN FINE
-* A 0.1 mV step over +-50 mV brackets the balance, and a 1 uV step over +-0.3 mV about it
-* resolves the input range of about 0.2 mV over which the outputs are linear.
-dc vdiff1 -50m 50m 0.1m
-let vod = v(outp1)-v(outn1)
-meas dc coarse1 when vod=0
-set coarse1 = "$&coarse1"
-let low = $coarse1 - 0.3m
-let high = $coarse1 + 0.3m
-dc vdiff1 $&low $&high 1u
-let vod = v(outp1)-v(outn1)
-meas dc balance1 when vod=0
-let offset1_v = balance1
-print offset1_v
-set balance1 = "$&balance1"
+* OFFSETS AND DC GAINS
+op
+let vod1 = v(outp1)-v(outn1)
+let vod2 = v(outp2)-v(outn2)
+tf v(outp1,outn1) vtest1
+let gain1 = -transfer_function/(1+transfer_function)
+tf v(outp2,outn2) vtest2
+let gain2 = -transfer_function/(1+transfer_function)
+let offset1_v = -op1.vod1*(1+tf1.gain1)/tf1.gain1
+let offset2_v = -op1.vod2*(1+gain2)/gain2
+let gain1 = tf1.gain1
+print offset1_v offset2_v gain1 gain2
 
-dc vdiff2 -50m 50m 0.1m
-let vod = v(outp2)-v(outn2)
-meas dc coarse2 when vod=0
-set coarse2 = "$&coarse2"
-let low = $coarse2 - 0.3m
-let high = $coarse2 + 0.3m
-dc vdiff2 $&low $&high 1u
-let vod = v(outp2)-v(outn2)
-meas dc balance2 when vod=0
-let offset2_v = balance2
-print offset2_v
-set balance2 = "$&balance2"
-
-* GAIN AT THE BALANCE
-alter vdiff1 dc = $balance1
-alter vdiff2 dc = $balance2
-delete all
-tf v(outp1,outn1) vdiff1
-let gain1 = transfer_function
-print gain1
-tf v(outp2,outn2) vdiff2
-let gain2 = transfer_function
-print gain2
+* FIRST AMPLIFIER'S NOISE AT ITS SUMMING NODES
+* ngspice has no noise analysis under KLU, so the run asks for Sparse 1.3.
+option sparse
+noise v(inp1,inn1) vsupply dec 20 1 1g
+let ota1_noise_v = onoise_total
+print ota1_noise_v
 rusage all
 .endc
 .end
@@ -274,13 +276,19 @@ def core_noise(folder, header, netlist):
 
 
 def amplifiers(folder, header, netlist):
-    """DC gains and offsets of both amplifiers. An offset is the V(INP) - V(INN) at which V(OUTP) = V(OUTN)."""
-    text = simulate(folder / "amplifiers.sp", deck_text("model bench, integrator amplifiers in open loop", header, netlist, AMPLIFIERS))
-    values = printed(text, ["offset1_v", "offset2_v", "gain1", "gain2"], "amplifiers.sp")
+    """DC gains, offsets and the first amplifier's sampled noise, each amplifier in its P2 network.
+
+    An offset is the V(INP) - V(INN) at which V(OUTP) = V(OUTN). The noise is the rms
+    of V(INP) - V(INN) of the first amplifier, which the transfer leaves on Cin1 + Cref1.
+    """
+    text = simulate(folder / "amplifiers.sp", deck_text("model bench, integrator amplifiers in their P2 networks", header, netlist, AMPLIFIERS))
+    values = printed(text, ["offset1_v", "offset2_v", "gain1", "gain2", "ota1_noise_v"], "amplifiers.sp")
     gains = values["gain1"], values["gain2"]
     if min(gains) <= 1:
         raise BenchError(f"amplifiers.sp: DC gains {gains[0]:.4g} and {gains[1]:.4g} V/V")
-    return gains, (values["offset1_v"], values["offset2_v"])
+    if values["ota1_noise_v"] <= 0:
+        raise BenchError(f"amplifiers.sp: the first amplifier's noise integral is {values['ota1_noise_v']} V")
+    return gains, (values["offset1_v"], values["offset2_v"]), values["ota1_noise_v"]
 
 
 # CAPACITORS
@@ -416,7 +424,7 @@ def run(setup):
     folder, header, netlist = setup["dir"], setup["header"], setup["netlist"]
     temperature_c, vout_v = vout_sweep(folder, header, netlist)
     noise_v = core_noise(folder, header, netlist)
-    gains, offsets = amplifiers(folder, header, netlist)
+    gains, offsets, ota_noise_v = amplifiers(folder, header, netlist)
     figures = model.BlockFigures(
         temperature_c=temperature_c,
         vout_v=vout_v,
@@ -424,6 +432,7 @@ def run(setup):
         ota_gain=gains,
         ota_offset_v=offsets,
         capacitors=capacitors(),
+        ota_noise_v_rms=ota_noise_v,
         corner_c=setup["temp"],
     )
 
@@ -444,6 +453,7 @@ def run(setup):
 
     results |= {
         "core_noise_uv": noise_v * 1e6,
+        "ota1_noise_uv": ota_noise_v * 1e6,
         "ota1_gain_db": 20 * math.log10(gains[0]),
         "ota2_gain_db": 20 * math.log10(gains[1]),
         "ota1_offset_mv": offsets[0] * 1e3,

@@ -64,16 +64,17 @@ def test_missing_sweep_fails(tmp_path):
 def test_amplifier_log_gives_its_figures():
     text = (CASES / "model_amplifiers_tt.log").read_text()
     assert model_bench.failures(text) == []
-    values = model_bench.printed(text, ["offset1_v", "offset2_v", "gain1", "gain2"], "amplifiers.sp")
+    values = model_bench.printed(text, ["offset1_v", "offset2_v", "gain1", "gain2", "ota1_noise_v"], "amplifiers.sp")
     assert 1e3 < values["gain1"] < 1e6 and 1e3 < values["gain2"] < 1e6
     assert abs(values["offset1_v"]) < 1e-6
+    assert 1e-6 < values["ota1_noise_v"] < 1e-3
 
 
-def test_failed_measure_is_an_error():
+def test_refused_noise_run_is_an_error():
     text = (CASES / "model_amplifiers_failed.log").read_text()
-    found = model_bench.failures(text)
-    assert any("out of interval" in line for line in found)
-    assert any("failed!" in line for line in found)
+    assert any("not (yet) supported" in line for line in model_bench.failures(text))
+    with pytest.raises(BenchError, match="printed no ota1_noise_v"):
+        model_bench.printed(text, ["gain1", "gain2", "ota1_noise_v"], "amplifiers.sp")
 
 
 @pytest.mark.parametrize("text, words", [

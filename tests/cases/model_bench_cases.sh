@@ -12,13 +12,10 @@ cp "$run/vout_sweep.txt" "$cases/model_vout_tt.txt"
 sed '3s/e-02 *$/O-02/' "$run/vout_sweep.txt" > "$cases/model_vout_garbled.txt"
 sed '$d' "$run/vout_sweep.txt" > "$cases/model_vout_short.txt"
 
-# amplifier run as logged, and with the fine balance of the first amplifier out of its window
+# amplifier run as logged, and with its noise run refused
 cp "$run/amplifiers.log" "$cases/model_amplifiers_tt.log"
-sed '/^balance1 /{
-i\
-Error: measure  balance1  when(WHEN) : out of interval
-s/.*/ meas dc balance1 when vod=0 failed!/
-}' "$run/amplifiers.log" > "$cases/model_amplifiers_failed.log"
+sed "s/^ota1_noise_v = .*/Error: Noise simulation is not (yet) supported with 'option KLU'./" \
+    "$run/amplifiers.log" > "$cases/model_amplifiers_failed.log"
 
 # the modulator netlist with no w on the first reference capacitor
 sed 's/^\(xref1p R1P C1P cap_cmim\) w=12.87u/\1/' design/sd_modulator.sp > "$cases/model_modulator_no_width.sp"

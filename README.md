@@ -282,11 +282,15 @@ The `model` bench (`python3 -m pautherm.model_bench`) takes the model's paramete
 block runs at the run's corner, each a deck that it writes into the run folder on
 signoff's header and netlist: a DC sweep of ptat_bias and dvbe_core from 125 to -40 °C
 with the linearity bench's loads, the .noise integral of V(OUTP, OUTN) from 1 Hz to
-1 GHz at the corner's temperature, both integrator amplifiers in open loop with their
-common-mode feedback closed at DC (offset as the differential input that balances the
-outputs, DC gain by .tf there), and the capacitor ratios of design/sd_modulator.sp from
-the area and perimeter of each cap_cmim. A mismatch sample makes these three simulations
-only. The run without a seed also runs benches/conversion.sp as it stands, on the same
+1 GHz at the corner's temperature, both integrator amplifiers in their P2 capacitor
+networks, and the capacitor ratios of design/sd_modulator.sp from the area and
+perimeter of each cap_cmim. The amplifiers take IB1 and IB2 from ptat_bias and VCM from
+the common-mode buffer, as in the modulator. Noiseless resistors close each one at DC,
+so its output settles at minus its offset, and a source in the feedback path gives
+A/(1 + A) by .tf. The same run integrates the first amplifier's .noise at its summing
+nodes from 1 Hz to 1 GHz, the noise that each transfer leaves on Cin1 + Cref1; the model
+draws it once a cycle beside the core's noise and kT/C. A mismatch sample makes these
+three simulations only. The run without a seed also runs benches/conversion.sp as it stands, on the same
 netlist, and prints the model's noise-free 128-cycle reading minus the transistors' as
 agreement_c.
 
