@@ -906,6 +906,19 @@ Noise run refused under KLU
    noise run does not depend on the solver that the build or the header
    chooses.
 
+Amplifier deck stopped with the core in it
+   The first version of the model bench's amplifier deck on ptat_bias's
+   currents also held dvbe_core, to close the bias's ICORR output as in
+   the modulator. At tt its operating point went through dynamic gmin
+   stepping into "The temperature limiting function received NaN" and
+   ngspice then stopped with a segmentation fault. IB1 and IB2 do not
+   depend on where ICORR flows, so ICORR now flows into a 0.7 V source,
+   about the core's node voltage, and the operating point converges at
+   the three corners (faster build, schematic bias). Node guesses for
+   the bias, VCM and both amplifiers' inputs and outputs, tried to skip
+   the gmin stepping of each of the four operating points, made the same
+   crash, and were left out.
+
 Compensation ratio lower on the extracted core
    On the drawn core the stretch row compensation_stretch reads 1.73 at
    fast_hot against 2.77 for the same bench on the schematic core

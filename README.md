@@ -246,6 +246,18 @@ machine's load. All runs add up to 204.7 CPU minutes, over the plan's 200, and C
 control stops some runs in a NaN that the kit's compiled MOS model returns once a Newton
 iteration runs away, so the decks keep reltol = 1e-4 (doc/failures.rst).
 
+## Planted faults
+
+Each patch is a deliberate design slip that signoff applies to a copy of the project; the
+run fails unless the named check turns from pass to fail on that copy.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/array_row_emitters_open.patch | the bottom row of the Q2 array left off VSS | LVS of signoff/dvbe_core.toml |
+| tests/faults/r3_too_long.patch | R3 drawn with 25 units instead of 19 | npn_vce |
+| tests/faults/chop_one_decision_late.patch | CHOP toggled one decision late in the RTL | decimator_bench |
+| tests/faults/icorr_mirror_doubled.patch | ICORR's output mirror sized 2:1, so ICORR doubles | inaccuracy, the model bench's 30 sample runs |
+
 ## Use
 
 `signoff` must be installed; it is the project's sign-off tool, and only a run whose
