@@ -28,9 +28,11 @@ def _devices():
     """(col, row) -> (kind, collector net, collector slot[, base net, base slot])."""
     devices = {}
 
-    # Bottom row
+    # Bottom row, with shorted dummies at the ends and the centre
     for col in range(9):
         devices[col, 0] = ('idle', 'C1', 0)
+    for col in (0, 4, 8):
+        devices[col, 0] = ('idle', 'VSS', 2)
     devices[3, 0] = ('diode', 'RA1', 1)
     devices[5, 0] = ('diode', 'RB1', 1)
 
