@@ -2,8 +2,9 @@
 * Q1 BRANCH: M1, M3, Q1, R3 AND THE A1 REPLICA JUNCTIONS
 * Every npn13G2 of the core keeps the kit's self-heating, as the extracted core does.
 .subckt dvbe_q1 VDD VSS VBP VBPC C1 T B1 RA RB
-* M1, M2 and M3 are two 2 um fingers each, as drawn in common centroid. The narrow
-* fingers carry 1.4 to 2.6 % more than the 4 um mirror unit of ptat_bias at fast_hot.
+* M1, M2 and M3 are two 2 um fingers each, as drawn in common centroid. They carry 1.4
+* to 2.8 % more than the 4 um mirror unit of ptat_bias at fast_hot, and the count of
+* idle units below is set for that.
 xm1_1 s1 VBP VDD VDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; L=8u: matching and rout
 xm1_2 s1 VBP VDD VDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm1c C1 VBPC s1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cascode: holds the 1:1:1 ratio against C1 moving with temperature
@@ -11,9 +12,9 @@ xm3_1 s3 VBP VDD VDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u 
 xm3_2 s3 VBP VDD VDD sg13_hv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm3c T VBPC s3 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xq1 C1 B1 VSS VSS npn13G2   ; one unit against eight in Q2: density ratio 8
-* Four idle units on C1 against the leakage of the eight Q2 units. Seven pulled the
-* 125 C end of the real core down by 27 mK at fast_hot, because Q1 sits at a VCE of
-* about 1.2 V. The other three units of the row are shorted dummies.
+* Four idle units on C1 against the leakage of the eight Q2 units. With R3 in place,
+* seven over-corrected the 125 C end, by 27 mK at fast_hot. The other three units of
+* the row are shorted dummies.
 xqdummy_1 C1 VSS VSS VSS npn13G2   ; four units: seven gave compensation_ratio 1.73 at fast_hot
 xqdummy_2 C1 VSS VSS VSS npn13G2
 xqdummy_3 C1 VSS VSS VSS npn13G2

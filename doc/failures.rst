@@ -30,7 +30,8 @@ Start-up deadlock on a supply ramp
 Kink of +40 mK above 105 C
    The eight Q2 units leak about 0.6 nA to the substrate at 125 C against one
    unit on C1. Seven idle npn13G2 units on C1 balance the leakage, and ICORR was
-   trimmed again afterwards.
+   trimmed again afterwards. The drawn core keeps four of them (see
+   "Compensation ratio lower on the extracted core").
 
 ICORR under-corrected cold and over-corrected hot
    Base currents that follow the current gain were lost in the translinear
@@ -907,15 +908,102 @@ Noise run refused under KLU
    chooses.
 
 Compensation ratio lower on the extracted core
-   On the drawn core the stretch row compensation_stretch reads 1.73 at
+   On the drawn core the stretch row compensation_stretch read 1.73 at
    fast_hot against 2.77 for the same bench on the schematic core
    (``signoff sim signoff/pautherm.toml linearity --corner fast_hot``
-   with and without ``--schematic``, faster build). The nonlinearity
-   with R3 grows from -18.7 to -27.4 mK at the hot end, while the
-   nonlinearity with R3 shorted falls from 73.6 to 61.9 mK peak to peak.
-   The hot end points to a term that grows with temperature; the
-   extracted devices differ from the schematic in their junction areas
-   and in the finger widths of the base drivers (5 µm fingers for the
-   10/1 NMOS devices, 2.5 µm for the input pairs). The cause was not
-   isolated and no fix was tried yet; the nonlinearity row itself is
-   met on the extraction at every corner.
+   with and without ``--schematic``, faster build, on a30c6c4). The
+   nonlinearity with R3 grew from -18.7 to -27.4 mK at the hot end, while
+   the nonlinearity with R3 shorted fell from 73.6 to 61.9 mK peak to
+   peak.
+
+   The extracted netlist of that run holds every device of the schematic
+   in type, count and size once parallel fingers are merged. Only the
+   finger widths and junction areas differ: M1, M2 and M3 are two 2 µm
+   fingers each, the base drivers' 10 µm devices are 2.5 or 5 µm fingers.
+   We copied the run folders of ``signoff sim signoff/pautherm.toml
+   linearity --corner tt,slow_cold,fast_hot --samples 0 --schematic``,
+   edited their cells file and ran ngspice directly with signoff's
+   start-up file (faster build). Splitting M1, M2 and M3 alone into two
+   2 µm fingers gave the extracted figures at all three corners, within
+   0.1 mK and 0.03 in the ratio:
+
+   =========  ==================  ==================  ==================
+   Corner     Schematic           M1 to M3 split      Extracted
+   =========  ==================  ==================  ==================
+   tt         -8.2/+16.0, 3.53    -13.9/+7.5, 3.44    -13.9/+7.5, 3.43
+   slow_cold  -13.6/+26.6, 2.53   -9.1/+17.9, 3.33    -9.1/+18.0, 3.30
+   fast_hot   -18.7/+7.9, 2.77    -27.4/+8.4, 1.74    -27.4/+8.4, 1.73
+   =========  ==================  ==================  ==================
+
+   Each entry is the nonlinearity in mK and the compensation ratio. The
+   narrow fingers carry more current than the 4 µm mirror unit of
+   ptat_bias that sets VBP. At fast_hot the drop on R3 rose by 1.4 % at
+   125 C and by 2.8 % at -40 C, so the core current rose against the PTAT
+   cell and ICORR by as much. That lowered the cold end at slow_cold and
+   deepened the drop at the hot end.
+
+   The drop at the hot end comes from the seven idle units on C1. Without
+   them the same scratch deck read -2.4/+4.7 mK at fast_hot (ratio 11.3),
+   while the shorted core rose to +54 mK at 125 C, the kink that the idle
+   units were placed against. One unit with its base and emitter
+   grounded leaks about 90 pA at 125 C in the fast corner, whatever its
+   collector voltage from 0.4 to 1.4 V, and each unit lowers the 125 C
+   point of the real core's residual by about 4 mK. With R3 in place the
+   real core has a hot-end term of the other sign, so seven units
+   over-correct it. Which device carries that term was not traced. With
+   the split mirror the scratch decks gave:
+
+   ==========  ==================  ==================  ==================
+   Idle units  tt                  slow_cold           fast_hot
+   ==========  ==================  ==================  ==================
+   7           -13.9/+7.5, 3.44    -9.1/+17.9, 3.33    -27.4/+8.4, 1.74
+   6           -9.2/+8.3, 4.28     -9.4/+18.8, 3.23    -23.2/+7.5, 2.07
+   5           -4.7/+9.1, 5.55     -9.8/+19.7, 3.17    -18.9/+6.6, 2.53
+   4           -4.9/+9.9, 5.38     -10.2/+20.6, 3.23   -14.7/+5.6, 3.23
+   3           -5.1/+10.7, 5.36    -10.6/+21.5, 3.27   -10.5/+4.7, 4.41
+   ==========  ==================  ==================  ==================
+
+   Attempt 1 keeps four idle units on C1. The other three units of the
+   bottom row (both ends and the centre, layout/qarray.py) are shorted
+   dummies with their collectors on VSS, so the array keeps its
+   surroundings. design/dvbe_branches.sp now describes M1, M2 and M3 as
+   the two 2 µm fingers that are drawn, so a schematic run predicts the
+   extraction. From ``signoff sim signoff/pautherm.toml linearity
+   --corner tt,slow_cold,fast_hot`` of 0418c20 (extracted core, schematic
+   bias, faster build):
+
+   =========  ============  ===========  ============  ==========
+   Corner     Nonlinearity  Ratio        Shorted core  Largest
+              (mK)                       (mK p-p)      VCE (V)
+   =========  ============  ===========  ============  ==========
+   tt         -4.9/+9.9     5.33         79.2          1.253
+   slow_cold  -10.2/+20.7   3.21         99.1          1.258
+   fast_hot   -14.6/+5.6    3.23         65.4          1.249
+   =========  ============  ===========  ============  ==========
+
+   The largest VCE is the worse of 2.7 and 3.6 V. The ratio is at least
+   2.75 and the nonlinearity within -17.4/+22.0 mK in the 2.7 and 3.6 V
+   runs too. The schematic gives the same figures within 0.1 mK.
+
+   The supply, icorr_loop, sampling_kick and stability benches of the
+   same commit (``signoff sim`` at the three corners, extracted core,
+   faster build) meet every row. Their worst values are +0.0103 C/V of
+   supply sensitivity, 88.4 and 87.9 degrees for the A1 and A2 loops,
+   67.4 degrees for the ICORR servo, 88.7 degrees for the common-mode
+   buffer and -7.2 µV of sampling kick. ``signoff run
+   signoff/dvbe_core.toml`` ends SIGNOFF PASS with no DRC error, an LVS
+   match of 86 devices, core_nonlinearity from -14.6 to +20.7 mK and the
+   array fault caught. The core keeps its 33,210 µm² and has 772 fF of
+   wiring. The chopper and model benches and the whole configuration
+   were not run.
+
+   nonlinearity_mismatch still misses. In the same run the 10 fixed-seed
+   samples at tt read -46.6 to +87.6 mK, with 2 of 20 extremes outside
+   ±75 mK, against -59.0 to +77.4 mK and 1 of 20 on a30c6c4. The
+   extracted netlist now lists Q1 three places earlier, so every sample
+   draws other areas (the slopes span 167.9 to 197.4 µV/K instead of
+   163.8 to 191.0), and the two samples above 80 mK have the two highest
+   slopes. On identical draws the fewer idle units help. The schematic
+   of 0418c20 (``--schematic --corner tt``, faster build) reads
+   -68.8/+73.5 mK with no extreme outside, and the same schematic with
+   xqdummy_5 to xqdummy_7 back on C1 reads -83.2/+71.3 mK.

@@ -26,7 +26,7 @@ devices. The bitstream interface runs at the 1.2 V core supply.
 |---|---|---|
 | ptat_bias | design/ptat_bias.sp | Self-biased ΔVBE/R1 cell (Q3 one unit, Q4 eight units, R1 of two rppd units), NMOS cascodes that hold Q3 and Q4 near VCB = 0, cascoded PMOS mirror, start-up leg that pulls VBP and VBPC until current flows, IB1, IB2 and IB3 outputs, ICORR from a weak-inversion NMOS translinear loop (icorr_loop), a square of the PTAT current over a VBE/R2 plus PTAT reference built from the same rppd |
 | base_driver | design/base_driver.sp | A1 and A2: PMOS pair on replica base-emitter loads, NMOS source follower and sink to the base, both at four times the replica current and at its density, for the sampling kick |
-| dvbe_core | design/dvbe_core.sp, design/dvbe_branches.sp, layout/ | Q1 (one unit, seven idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
+| dvbe_core | design/dvbe_core.sp, design/dvbe_branches.sp, layout/ | Q1 (one unit, four idle units on its collector), Q2 (eight units, virtual diode at VCB = 0 through A2), cascoded 1:1:1 mirror, R3 of 19 rppd units with a 1 pF bypass, A1, A2, collector compensation, 2 pF on each output against the sampling step, ICORR into C2 |
 | integrator_ota | design/integrator_ota.sp | Fully differential folded cascode with switched-capacitor common-mode feedback |
 | comparator | design/comparator.sp | StrongARM latch with PMOS input pair and a NAND SR latch |
 | clock_gen | design/clock_gen.sp | Level shifters for CLK, RST and CHOP (VDDD to VDD), NOR non-overlap pair with RC-delayed feedback, delayed phases for bottom-plate sampling, switch drivers, comparator clock |
@@ -88,8 +88,8 @@ cap_cmim and the substrate and well ties. Each block is drawn by its own file an
 top level joins them through one routing channel of Metal3 tracks and Metal4 drops.
 
 - layout/qarray.py: Q1 at the centre of a 3 × 3 array of the Q2 units, ringed by the 16
-  replica junctions of A2, with the seven idle units and the two A1 replica junctions in
-  a row below. Every Q2 unit reaches ICORR and OUTN by the same path.
+  replica junctions of A2, with the four idle units, three shorted dummies and the two A1
+  replica junctions in a row below. Every Q2 unit reaches ICORR and OUTN by the same path.
 - layout/mos.py: M1, M2 and M3 in common centroid as 2/8 fingers with end dummies, the
   tail units and the sink bias in a symmetric row, the cascodes, and the two base drivers
   mirrored, each input pair interdigitated.
@@ -103,7 +103,9 @@ signoff/dvbe_core.toml judges the drawn core alone: zero errors in the kit's DRC
 LVS match, and core_nonlinearity on the extraction at the three corners. In
 `signoff run signoff/dvbe_core.toml` of the commit that drew it (2026-12-22, the faster
 ngspice build) it ended SIGNOFF PASS, with core_nonlinearity -27.4 to +18.0 mK (worst at
-fast_hot), a core area of 33,210 µm² and 771 fF of extracted wiring capacitance. Its
+fast_hot), a core area of 33,210 µm² and 771 fF of extracted wiring capacitance. With
+four idle units on C1 (0418c20, faster build) it still ends SIGNOFF PASS, with
+core_nonlinearity -14.6 to +20.7 mK (worst at slow_cold), the same area and 772 fF. Its
 planted fault, tests/faults/array_row_emitters_open.patch, leaves the bottom row of the
 array off VSS, and LVS finds it.
 
@@ -207,10 +209,14 @@ fixed-seed mismatch still reaches 77.4 mK in one of ten samples, because the sin
 against eight Q2 units spreads the core's slope by about 5 % rms; the row is on the
 pending list with its analysis (doc/failures.rst). The untrimmed reading at 27 °C
 spreads by about 18 °C rms over the model's 30 samples for the same reason, which the
-two-point trim removes. The stretch row compensation_stretch reads 1.73 at fast_hot on
-the extracted core against 2.77 on the schematic (doc/failures.rst). ``make sweep`` runs
-the conversion at five temperatures and in two mismatch samples, and doc/corners.rst
-lists the readings of the schematic core.
+two-point trim removes. The stretch row compensation_stretch read 1.73 at fast_hot on
+the extracted core, because seven idle units on Q1's collector over-corrected the hot
+end once the mirror's narrow drawn fingers raised the core current. With four, the
+linearity bench of 0418c20 reads 3.21 to 5.33 on the extraction (faster build). Its
+fixed-seed samples draw other areas for Q1 there, and the worst mismatch extreme reads
+87.6 mK, with two of 20 outside 75 mK (doc/failures.rst). ``make sweep`` runs the
+conversion at five temperatures and in two mismatch samples, and doc/corners.rst lists
+the readings of the schematic core.
 
 Simulator CPU time, bench by bench, in the stock ngspice build that CI runs. ngspice's
 `rusage all` reports elapsed time only, so `pautherm.cpu_watch` records each run's user
