@@ -983,7 +983,8 @@ Compensation ratio lower on the extracted core
 
    The largest VCE is the worse of 2.7 and 3.6 V. The ratio is at least
    2.75 and the nonlinearity within -17.4/+22.0 mK in the 2.7 and 3.6 V
-   runs too. The schematic gives the same figures within 0.1 mK.
+   runs too. The schematic gives the nonlinearity within 0.1 mK and the
+   ratio within 0.05.
 
    The supply, icorr_loop, sampling_kick and stability benches of the
    same commit (``signoff sim`` at the three corners, extracted core,
@@ -994,8 +995,12 @@ Compensation ratio lower on the extracted core
    signoff/dvbe_core.toml`` ends SIGNOFF PASS with no DRC error, an LVS
    match of 86 devices, core_nonlinearity from -14.6 to +20.7 mK and the
    array fault caught. The core keeps its 33,210 µm² and has 772 fF of
-   wiring. The chopper and model benches and the whole configuration
-   were not run.
+   wiring. The conversion bench of the same commit (three corners,
+   extracted core, faster build, 116,863 to 120,880 accepted points a
+   run) reads -0.06, +0.05 and -0.45 °C at tt, slow_cold and fast_hot,
+   as in the sign-off run of bfb79e6, with 89.9 µA at tt and settling
+   by 14.5 µs at slow_cold. The chopper and model benches and the whole
+   configuration were not run.
 
    nonlinearity_mismatch still misses. In the same run the 10 fixed-seed
    samples at tt read -46.6 to +87.6 mK, with 2 of 20 extremes outside
