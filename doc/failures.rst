@@ -809,6 +809,75 @@ Conversion CPU, the last cuts tried
    (fewer devices evaluated: the PSP103 evaluation is 60 % of the
    profile, and the solver and the 44 npn13G2 most of the rest), or a simulator or model with step limiting.
 
+   We then gave the small digital nodes the wire load that a drawn block
+   would give them, and tried the looser settings again. On a scratch copy
+   of the design, each gate output of clock_gen's level shifters, NOR pair,
+   phase drivers, delays and LAT chain got 3 fF (5 fF on clkh, which runs
+   to three gates), each node inside a series stack 2 fF, the comparator 4
+   fF on latb, 3 fF on setb and rstb and 2 fF on tail, xp, xn, q_mid and
+   qb_mid, and the chopper control's AOI gates and the DAC gates 2 to 3 fF
+   a node. The clocking deck (``signoff sim signoff/pautherm.toml
+   clocking``, schematic, faster build) kept its edges at 1.43 to 2.16 ns,
+   lengthened the P1D to P2 and P2D to P1 gaps from 15.1 and 15.2 to 15.9
+   and 16.0 ns at slow_cold and from 11.3 and 11.4 to 11.9 and 12.0 ns at
+   fast_hot, and raised the clock generator's current by 0.2 to 0.3 µA.
+   Note that trtol must be set with ``set xtrtol``: the deck holds XSPICE
+   devices, for which ngspice replaces the trtol option with that variable.
+   The 40 µs runs at tt (scratch copies of the conversion deck, dvbe_core
+   extracted, other blocks schematic, faster build) gave these Newton
+   iterations and integrator states at 21 P2 ends:
+
+   ================================  ==========  ========  ===========  ===========
+   Setting                           Iterations  Accepted  Integrator   Integrator
+                                                 points    1 (µV)       2 (µV)
+   ================================  ==========  ========  ===========  ===========
+   gear, reltol 1e-4, no wire loads  128,306     27,559    19.9         101.9
+   gear, reltol 1e-4                 126,104     27,576    reference    reference
+   gear, reltol 3e-4                 93,019      20,169    3.7          30.1
+   trap, reltol 1e-4, xtrtol 10      89,011      19,124    54.0         605.4
+   trap, reltol 1e-4, xtrtol 14      80,884      17,364    52.8         621.0
+   ================================  ==========  ========  ===========  ===========
+
+   The integrator columns give the largest difference from the gear run at
+   1e-4 with the wire loads, and every run gave the same bitstream. The
+   wire loads alone save 1.7 % of the iterations. Trap with xtrtol 10 and
+   14 agree with each other within 1.2 µV, so the 53 µV is the difference
+   between the two methods. Each setting was then run whole on the same
+   scratch copy (faster build, under the load of other runs), starting with
+   the runs that had stopped before:
+
+   - Attempt 1, gear at reltol 3e-4: tt at 0 C stopped at 2.93 µs of the
+     supply ramp, with "The temperature limiting function received NaN" in
+     an A1 replica junction and then "Timestep too small". The wire loads
+     do not remove this stall, which lies before CLK starts, so the attempt
+     ended there and the tt run at 85 C was stopped unfinished.
+   - Attempt 2, trap with xtrtol 10: tt at 50 C and tt at 0 C, the two runs
+     that had stopped in the earlier trial (schematic core, no wire loads),
+     ended. They read 49.919 C (error -0.081 C) and 0.097 C with 81,970 and
+     83,673 accepted points and 379,498 and 388,056 iterations.
+   - Attempt 3, trap with xtrtol 14: tt at 0 C ended with the same
+     bitstream as attempt 2 (S2 = 2538, 0.097 C) in 76,004 accepted points
+     and 355,676 iterations, and tt at 27 C read -0.060 C (S2 = 2788, 90.2
+     µA) in 75,323 accepted points and 352,697 iterations, the error of the
+     CI run of bfb79e6 at gear and reltol 1e-4 without the wire loads
+     (stock build). Mismatch sample 1, which had also stopped in the
+     earlier trial, stopped again at 128.021 µs, 21 ns after a CLK rising
+     edge where a non-overlap gap ends, with the same NaN message in the
+     same junction. The attempt ended there.
+
+   So the wire loads do not remove the stalls. Gear at 3e-4 stopped in the
+   supply ramp, before the gaps matter, and trap at xtrtol 14 stopped at a
+   gap end as before. Trap at xtrtol 10 ended both runs that it had lost in
+   the earlier trial, but no run of the present design at gear and reltol
+   1e-4 at 0 or 50 C was finished to compare their readings with, and its
+   eight other whole runs (the three corners, tt at -40, 85 and 125 C and
+   the two mismatch samples) were not run, because each whole run took
+   about 45 minutes of the faster build on the loaded machine. Trap also
+   sits 54 µV from gear at the P2 ends, just outside the 50 µV that we
+   allow. The design keeps its earlier wire loads, the deck keeps gear,
+   reltol 1e-4 and the 10 ns limit, and no stock-build CPU time was taken
+   for these settings.
+
 Amplifier offset before the chopper
    One conversion at tt with the fixed mismatch seed 2 (a scratch copy of
    the project with a conversion row of two samples, ``signoff sim
