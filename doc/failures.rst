@@ -919,3 +919,127 @@ Compensation ratio lower on the extracted core
    10/1 NMOS devices, 2.5 µm for the input pairs). The cause was not
    isolated and no fix was tried yet; the nonlinearity row itself is
    met on the extraction at every corner.
+
+Resolution over its limit with the amplifier's noise
+   Once the model bench drew the first amplifier's sampled noise beside
+   the core's noise and kT/C, the resolution row read 28.4 mK at tt,
+   24.0 mK at slow_cold and 34.0 mK at fast_hot against 30 mK (model
+   bench, nominal runs, extracted core, other blocks schematic, faster
+   ngspice build). At fast_hot the variance of 1156 mK² splits into
+   241 mK² of kT/C, 588 mK² of core noise (115.9 µV rms) and 328 mK² of
+   amplifier noise (81.4 µV rms), with quantization near zero.
+
+   The analysis below reruns the bench's own decks at fast_hot (run
+   folder build/base_fh, faster build) with ngspice's noise summary,
+   which gives each device's integrated contribution. The totals of
+   the OSDI devices in that summary are wrong, so each device is taken
+   as the sum of its noise sources.
+
+   The core's output noise, with the 4 pF sampling capacitors as in the
+   model deck, is almost all above 1 MHz:
+
+   ====== ========== ========= ========= ======== ============
+   Band   1 Hz-1 kHz 1-100 kHz 0.1-1 MHz 1-10 MHz 10 MHz-1 GHz
+   ====== ========== ========= ========= ======== ============
+   µV rms 2.8        6.3       20.5      90.4     69.2
+   ====== ========== ========= ========= ======== ============
+
+   The density is flat at 20 nV/√Hz from 10 kHz to 1 MHz, where Q1's
+   collector shot noise (11.6 nV/√Hz) is the largest part, peaks at
+   33 nV/√Hz near 4 MHz and falls above 10 MHz. The base drivers carry
+   83 % of the variance: A1 43 % and A2 40 %, of which the input pairs
+   28 %, the diode loads 25 %, the replica junctions 15 %, the tails 8 %
+   and the followers and sinks 7 %. Q1 gives 4 %, the Q2 units 4 % and
+   the mirrors 4 %. The drivers' noise is held down by the A1 and A2
+   loops below their crossover and passes to OUTP and OUTN above it,
+   up to the output pole of the followers on 2 pF plus 4 pF, so it
+   forms a band from about 1 to 20 MHz, all of which each sample folds.
+
+   In the first amplifier 81.4 µV at the summing nodes came from the
+   sinks (54 %), the input pair (32 %) and the PMOS loads (13 %), with
+   14 % of the variance below 100 kHz (flicker) and 72 % between 100 kHz
+   and 10 MHz. At fast_hot the input devices ran at 8.7 µA and
+   gm/I = 10.6 (92 µS), the two sinks of each side at 166 µS together
+   and each load at 36 µS, so the excess noise factor, total over input
+   pair, was 3.1. Above its closed-loop bandwidth (about 2.3 MHz of
+   unity-gain frequency in P2) the summing-node noise falls at 20 dB
+   per decade, so the noise bandwidth is about 3.7 MHz. For a
+   single-stage amplifier in this network the sampled variance does
+   not depend on the input pair's gm, only on the other devices' gm
+   relative to it and on the capacitances, so the input pair alone sets
+   a floor of 105 mK² at fast_hot. With noiseless sinks
+   and loads the total would still be 934 mK², 30.6 mK. The
+   amplifier cannot take the row inside 30 mK by itself, and the core's
+   noise must fall too.
+
+   The attempts, in that order:
+
+   1. Sinks, loads and input pair of integrator_ota resized for a lower
+      excess noise factor at the same currents. The sinks and their
+      mirror go to L = 8 µm (5.5/8 µm a unit, gm/I 4.6 at fast_hot), the
+      PMOS tail, loads and their mirror to a quarter of their W/L (gm/I
+      2.6), and the input pair to 40/1 µm a unit (gm/I 13). The cascode
+      bias diodes are lengthened (1/48 and 1/20 µm) so that the sinks
+      keep 0.25 to 0.43 V and the loads 0.13 to 0.27 V above their
+      saturation voltages over the three corners, and xmb2 is trimmed so
+      the steered and fixed sinks carry the same current within 9 mV of
+      gate voltage. A 1/28 µm load bias diode made the stability bench's
+      operating point fail at slow_cold, where the unchanged design
+      converges; 1/20 µm converges. The amplifier's noise falls to 59.4,
+      48.7 and 40.8 µV at fast_hot, tt and slow_cold. At fast_hot the
+      input pair now gives 54 % of it, the sinks 34 % and the loads
+      10 %, an excess noise factor of 1.85, and 6 % of the variance lies
+      below 100 kHz. The DC gain in P2 rises from 80 to 94 dB. The
+      integrator margins are 86.2 degrees or more at the three corners
+      (``signoff sim signoff/pautherm.toml stability``, build/a1_stab,
+      faster build), and the largest transfer step leaves 2565, 2088 and
+      4057 ppm at 560 ns at tt, slow_cold and fast_hot, against 6164,
+      5675 and 8830 ppm in the note on chopper switch capacitance. The
+      slow_cold run reached the bench's 15-minute limit on a loaded
+      machine, so its deck was run again by hand in the same folder
+      without the limit. The A1, A2 and VCM buffer margins stay at 88.1
+      degrees or more. The sampling kick reads -4.73, -7.98 and -7.25 µV
+      at tt, slow_cold and fast_hot (build/a1_kick_tt and
+      build/a1_kick), against -7.01 µV worst in the CI run of bfb79e6.
+      The model bench's nominal runs (``signoff sim
+      signoff/pautherm.toml model --samples 0``, build/a1_model, faster
+      build) read 26.6, 22.4 and 31.7 mK at tt, slow_cold and fast_hot,
+      so fast_hot is still 1.7 mK over. Its variance there is 241 mK² of
+      kT/C, 588 mK² of core noise and 174 mK² of amplifier noise. The
+      same runs read an agreement of 0, +0.21 and 0 °C. Their
+      whole-chain conversions (benches/conversion.sp on the same
+      netlist, read by pautherm.conversion) give +0.26, +0.37 and -0.12
+      °C before trim, against -0.06, +0.05 and -0.45 °C in the CI run of
+      bfb79e6, settle by 13.5, 14.5 and 12.5 µs and draw 90.4 µA at tt.
+      They took 121,152, 119,461 and 117,061 accepted time points,
+      against 120,919 at tt in the note on XSPICE devices. The chopper
+      residual is +0.02, +0.38 and -0.03 µV (build/a1_chop). The
+      linearity, supply and separate conversion benches were not rerun,
+      because the amplifier is not in the first two and the model bench
+      ran the same conversion deck.
+
+   2. Attempt 1 and 4 pF more on each core output, two 2 pF cap_cmim
+      units from INP and INN to VSS in sd_first_integrator, placed in
+      the modulator so that the drawn core keeps its layout, and the
+      same capacitors in the model's noise deck. The core's noise falls
+      to 96.3 µV at fast_hot (the model deck run by hand) and the
+      model's estimate from that figure to 28.7 mK, but the sampling
+      kick reads -27.3, -123.2 and +11.0 µV at tt, slow_cold and
+      fast_hot (``signoff sim signoff/pautherm.toml sampling_kick``,
+      build/a2_kick, faster build). The larger reservoir shrinks the
+      step, but the followers recharge it more slowly and the outputs
+      have not returned by the P1 end. Dropped, and the stability bench
+      was not run for it.
+
+   3. Attempt 1 and one 2 pF unit on each output. The core's noise is
+      104.3 µV and the estimate 29.9 mK at fast_hot, too close to the
+      limit to rely on, and the kick deck of attempt 2 with one unit
+      reads -53.2 µV at slow_cold (run by hand, build/res/a3_kick_sc,
+      faster build). Dropped.
+
+   Attempt 1 is kept. The resolution row is not met at fast_hot and is
+   on the pending list. More output capacitance or less bandwidth in
+   the A1 and A2 loops trades directly against the kick, so the
+   remaining step is to lower the base drivers' own noise (their input
+   pairs and diode loads, 53 % of the core's variance), which changes
+   the drawn core and was not tried here.
