@@ -9,32 +9,32 @@ xcmfb VDD VSS OUTP OUTN CMC VCM IBIAS P1 P1B P2 P2B integrator_ota_cmfb
 .subckt integrator_ota_amplifier VDD VSS INP INN OUTP OUTN IBIAS CMC mult=1
 
 * bias from the 2 uA input
-xmb1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=8u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ the sinks' mirror at their L, also the CMFB reference
-xmb2 VBP IBIAS VSS VSS sg13_hv_nmos w=2.1u l=8u ng=1 as=1.26p ad=1.26p ps=5.4u pd=5.4u $ 1 uA, trimmed so that the steered sinks match the fixed ones
-xmb3 VBP VBP VDD VDD sg13_hv_pmos w=2u l=8u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u $ W/L cut to a quarter with the tail and loads, for low load gm
-xmb4 VCN VBP VDD VDD sg13_hv_pmos w=1u l=8u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ 0.5 uA, scaled with xmb3
-xmb5 VCN VCN VSS VSS sg13_hv_nmos w=1u l=48u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/48: 0.45 to 0.75 V on the sinks, twice their saturation voltage
-xmb6 VCP IBIAS VSS VSS sg13_hv_nmos w=1.1u l=8u ng=1 as=0.66p ad=0.66p ps=3.4u pd=3.4u $ 0.5 uA, at the mirror's L
-xmb7 VCP VCP VDD VDD sg13_hv_pmos w=1u l=20u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/20: 0.4 to 0.8 V on the loads
+xmb1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=4.8p ad=4.8p ps=17.2u pd=17.2u $ same L as the sinks, also the CMFB reference
+xmb2 VBP IBIAS VSS VSS sg13_hv_nmos w=3.6u l=2u ng=1 as=2.16p ad=2.16p ps=8.4u pd=8.4u $ 1 uA, trimmed for the drain bias
+xmb3 VBP VBP VDD VDD sg13_hv_pmos w=4u l=4u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u $ L=4u: mirror matching and rout
+xmb4 VCN VBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u $ 0.5 uA
+xmb5 VCN VCN VSS VSS sg13_hv_nmos w=1u l=16u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/16: about 0.3 V on the sinks
+xmb6 VCP IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u $ 0.5 uA
+xmb7 VCP VCP VDD VDD sg13_hv_pmos w=1u l=14u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/14: about 0.45 V on the loads
 
 * input pair
-xmp0 TAIL VBP VDD VDD sg13_hv_pmos w=12u l=8u ng=1 m={mult} as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 6 uA a unit, scaled with xmb3
-xmp1 FOLDN INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=1 m={mult} as=24p ad=24p ps=81.2u pd=81.2u $ wide for gm/I (13 at fast_hot) and offset
-xmp2 FOLDP INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=1 m={mult} as=24p ad=24p ps=81.2u pd=81.2u $ wide for gm/I (13 at fast_hot) and offset
+xmp0 TAIL VBP VDD VDD sg13_hv_pmos w=24u l=4u ng=1 m={mult} as=14.4p ad=14.4p ps=49.2u pd=49.2u $ 6 uA a unit
+xmp1 FOLDN INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=1 m={mult} as=12p ad=12p ps=41.2u pd=41.2u $ weak inversion for gm/I, wide for offset
+xmp2 FOLDP INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=1 m={mult} as=12p ad=12p ps=41.2u pd=41.2u $ weak inversion for gm/I, wide for offset
 
 * sinks, half of them steered by the common-mode loop
-xmn1a FOLDN IBIAS VSS VSS sg13_hv_nmos w=5.5u l=8u ng=1 m={mult} as=3.3p ad=3.3p ps=12.2u pd=12.2u $ 2.75 uA a unit, long for a gm/I near 5 against their noise
-xmn1b FOLDN CMC VSS VSS sg13_hv_nmos w=5.5u l=8u ng=1 m={mult} as=3.3p ad=3.3p ps=12.2u pd=12.2u $ 2.75 uA a unit, as xmn1a
-xmn2a FOLDP IBIAS VSS VSS sg13_hv_nmos w=5.5u l=8u ng=1 m={mult} as=3.3p ad=3.3p ps=12.2u pd=12.2u $ 2.75 uA a unit, as xmn1a
-xmn2b FOLDP CMC VSS VSS sg13_hv_nmos w=5.5u l=8u ng=1 m={mult} as=3.3p ad=3.3p ps=12.2u pd=12.2u $ 2.75 uA a unit, as xmn1a
+xmn1a FOLDN IBIAS VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
+xmn1b FOLDN CMC VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
+xmn2a FOLDP IBIAS VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
+xmn2b FOLDP CMC VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
 
 * cascodes and loads
 xmn3 OUTN VCN FOLDN VSS sg13_hv_nmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ fold pole far above the loop's 4 MHz
 xmn4 OUTP VCN FOLDP VSS sg13_hv_nmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ fold pole far above the loop's 4 MHz
 xmp3 OUTN VCP LOADN VDD sg13_hv_pmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u
 xmp4 OUTP VCP LOADP VDD sg13_hv_pmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u
-xmp5 LOADN VBP VDD VDD sg13_hv_pmos w=5u l=8u ng=1 m={mult} as=3p ad=3p ps=11.2u pd=11.2u $ 2.5 uA a unit, sets the slew rate, long for gm/I 2.6 at fast_hot
-xmp6 LOADP VBP VDD VDD sg13_hv_pmos w=5u l=8u ng=1 m={mult} as=3p ad=3p ps=11.2u pd=11.2u $ 2.5 uA a unit, as xmp5
+xmp5 LOADN VBP VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ 2.5 uA a unit, sets the slew rate
+xmp6 LOADP VBP VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ 2.5 uA a unit, sets the slew rate
 
 * est. wire load
 cwfoldn FOLDN VSS 10f
