@@ -218,9 +218,9 @@ Layout of the core
 
 .. image:: dvbe_core_layout.png
 
-dvbe_core occupies 33,210 µm² and carries 771 fF of extracted wiring capacitance
-(``signoff run signoff/dvbe_core.toml`` of commit bfb79e6 in its CI run, extracted
-layout), where core_nonlinearity reads -27.4 to +18.0 mK over the three corners. Q1 sits at the centre of a
+dvbe_core occupies 33,210 µm² and carries 772 fF of extracted wiring capacitance
+(``signoff run signoff/dvbe_core.toml`` in the CI run of 2d3f664, extracted layout),
+where core_nonlinearity reads -14.6 to +20.7 mK over the three corners. Q1 sits at the centre of a
 3 × 3 array of the Q2 units, ringed by the A2 replica junctions; the mirror is in common
 centroid; R3's nineteen units stand in one row with end dummies.
 

@@ -1212,8 +1212,16 @@ Resolution over its limit with the amplifier's noise
       reads -53.2 µV at slow_cold (run by hand, build/res/a3_kick_sc,
       faster build). Dropped.
 
-   Attempt 1 is kept. The resolution row is not met at fast_hot and is
-   on the pending list. More output capacitance or less bandwidth in
+   Attempt 1 was merged and then taken out again. In the CI run of its
+   commit, 2d3f664 (stock build, with the four idle units on C1 that
+   the note on the compensation ratio describes, which attempt 1's runs
+   did not have), the stability bench's operating point at slow_cold
+   failed: dynamic gmin stepping, true gmin stepping and source stepping
+   all failed, and the integrator analyses printed no figures. That run
+   was stopped, and the amplifier went back to its earlier sizes in
+   41bc737. Attempt 1 must converge in that deck at slow_cold with the
+   present core before it returns. The resolution row is not met at
+   fast_hot and is on the pending list. More output capacitance or less bandwidth in
    the A1 and A2 loops trades directly against the kick, so the
    remaining step is to lower the base drivers' own noise (their input
    pairs and diode loads, 53 % of the core's variance), which changes

@@ -100,12 +100,10 @@ top level joins them through one routing channel of Metal3 tracks and Metal4 dro
 draws doc/dvbe_core_layout.png from it. Every port and every net that a bench reaches
 (c1, t, ra1, rb1, ra2, rb2, vbn) is labelled on Metal3 in the top cell.
 signoff/dvbe_core.toml judges the drawn core alone: zero errors in the kit's DRC deck, an
-LVS match, and core_nonlinearity on the extraction at the three corners. In
-`signoff run signoff/dvbe_core.toml` of the commit that drew it (2026-12-22, the faster
-ngspice build) it ended SIGNOFF PASS, with core_nonlinearity -27.4 to +18.0 mK (worst at
-fast_hot), a core area of 33,210 µm² and 771 fF of extracted wiring capacitance. With
-four idle units on C1 (0418c20, faster build) it still ends SIGNOFF PASS, with
-core_nonlinearity -14.6 to +20.7 mK (worst at slow_cold), the same area and 772 fF. Its
+LVS match, and core_nonlinearity on the extraction at the three corners. In the CI run
+of 2d3f664 (`.ci/run` on a clean clone, stock ngspice build) it ended SIGNOFF PASS, with
+core_nonlinearity -14.6 to +20.7 mK (worst at slow_cold), a core area of 33,210 µm² and
+772 fF of extracted wiring capacitance. Its
 planted fault, tests/faults/array_row_emitters_open.patch, leaves the bottom row of the
 array off VSS, and LVS finds it.
 
