@@ -250,20 +250,23 @@ Not met
 
 Every open item is in signoff/pending with its reason. In short:
 
-- The core's nonlinearity under fixed-seed mismatch reaches 77.4 mK in one of ten samples
-  against ±75 mK: the single Q1 against eight Q2 units spreads the core's slope by about
-  5 % rms, which no fixed-fraction ICORR removes. The trimmed error over the model's 30
-  mismatch samples stays within its limit (-0.25 to +0.27 °C, mean and 3 sigma).
+- The resolution estimate reads 34.0 mK at fast_hot against 30 mK (28.4 at tt, 24.0 at
+  slow_cold; model, nominal runs of a20951a in the faster build) once the first
+  amplifier's noise is counted. Of its variance, kT/C of the 4 pF sampling gives a fifth,
+  the core's output noise half and the amplifier the rest. The core's noise comes mostly
+  from the A1 and A2 base drivers above their loop crossover, and more capacitance on
+  the core outputs breaks the sampling-kick row.
+- The core's nonlinearity under fixed-seed mismatch reaches 87.6 mK in 2 of 20 extremes
+  against ±75 mK (linearity bench on 0418c20, extracted core, faster build): the single
+  Q1 against eight Q2 units spreads the core's slope by about 5 % rms, which no
+  fixed-fraction ICORR removes. The trimmed error over the model's 30 mismatch samples
+  stays within its limit (-0.26 to +0.29 °C, mean and 3 sigma, model, tt samples of the
+  present design in the faster build).
 - One conversion transient takes 20 CPU minutes in the stock ngspice build on a quiet
-  machine and 27 to 30 with six running together, against a target of 15, because looser
-  step control lets the Newton iteration run away in the clock generator's delay chains,
-  where the kit's compiled MOS model then returns NaN.
-- All runs of one CI run add up to 204.7 CPU minutes against 200, because the model
-  bench repeats the whole-chain transient at each corner for its agreement row.
-- The model carries the first amplifier's input noise as a term, but no bench run
-  measures it yet, so it is zero in every model figure; the resolution of 28.8 mK at
-  fast_hot leaves 1.2 mK for it.
-- No planted circuit fault that moves a model figure exists yet.
-- Two stretch rows, which gate nothing, are missed on the extracted core: the
-  nonlinearity's stretch limit of ±25 mK (-27.4 mK at fast_hot) and the compensation
-  ratio of at least 2 (1.73 at fast_hot, against 2.77 on the schematic core).
+  machine (CI run of 0d91ed9) against a target of 15, because looser step control lets
+  the Newton iteration run away in the clock generator's delay chains, where the kit's
+  compiled MOS model then returns NaN. Wire loads of a few fF on those nodes did not
+  remove the stalls.
+- All runs of one CI run add up to more than 200 CPU minutes (204.7 in the CI run of
+  bfb79e6), because the model bench repeats the whole-chain transient at each corner for
+  its agreement row.

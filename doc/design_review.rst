@@ -232,9 +232,13 @@ are from the schematic.
      - serious
      - The model folds the full-band .noise integral once per cycle.
      - resolution: the model bench's resolution_mk from the .noise
-       integral folded once per cycle, kT/C of 4 pF and quantization,
-       28.8 mK worst (fast_hot), checked in tests/test_model.py against
-       the spread of 30 simulated readings
+       integral folded once per cycle, kT/C of 4 pF, the first
+       amplifier's noise at its summing nodes in its P2 network, and
+       quantization, checked in tests/test_model.py against the spread
+       of 30 simulated readings; 34.0 mK at fast_hot against 30 in the
+       nominal model runs of a20951a (faster build), on the pending list
+       (28.8 mK in the CI run of bfb79e6, before the amplifier's noise
+       was measured)
    * - T4
      - CPU, and RST released at 20 µs before the core had settled.
      - serious

@@ -216,6 +216,14 @@ fixed-seed samples draw other areas for Q1 there, and the worst mismatch extreme
 conversion at five temperatures and in two mismatch samples, and doc/corners.rst lists
 the readings of the schematic core.
 
+Since that run the model bench biases the integrator amplifiers from ptat_bias and
+measures the first one's sampled noise, 66.6 µV rms at tt and 81.4 µV at fast_hot. That
+takes the resolution estimate to 34.0 mK at fast_hot, over its 30 mK limit (nominal model
+runs of a20951a, faster build, before the idle-unit change), and the row is on the
+pending list with its analysis. With the idle-unit change the trimmed error over the 30
+samples reads -0.26 to +0.29 °C (model, faster build). A doubled ICORR mirror is planted
+as the fourth fault; its trimmed error reads -0.49 to -0.86 °C in four samples.
+
 Simulator CPU time, bench by bench, in the stock ngspice build that CI runs. ngspice's
 `rusage all` reports elapsed time only, so `pautherm.cpu_watch` records each run's user
 and system time from /proc during the run. The fault's rerun of the linearity bench is
@@ -249,6 +257,12 @@ machine's load. All runs add up to 204.7 CPU minutes, over the plan's 200, and C
 1942 s on 8 cores. Both are on the pending list (cpu_conversion, cpu_total). Looser step
 control stops some runs in a NaN that the kit's compiled MOS model returns once a Newton
 iteration runs away, so the decks keep reltol = 1e-4 (doc/failures.rst).
+
+The machine's speed is not steady. On 2026-12-22 the first 25 µs of the tt conversion
+(14,733 accepted points) took 401 CPU seconds in the stock build and 402 in the faster
+one, alone on the machine, about 27 ms a point against 10 ms in the CI run of 0d91ed9.
+The time-outs of the long benches in signoff/pautherm.toml (40 minutes for stability,
+150 for conversion and model) allow for such a machine under CI's load.
 
 ## Planted faults
 
