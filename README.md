@@ -260,7 +260,8 @@ iteration runs away, so the decks keep reltol = 1e-4 (doc/failures.rst).
 
 The machine's speed is not steady. On 2026-12-22 the first 25 µs of the tt conversion
 (14,733 accepted points) took 401 CPU seconds in the stock build and 402 in the faster
-one, alone on the machine, about 27 ms a point against 10 ms in the CI run of 0d91ed9.
+one, beside three other runs on the eight cores, about 27 ms a point against 10 ms in the
+CI run of 0d91ed9.
 The time-outs of the long benches in signoff/pautherm.toml (40 minutes for stability,
 150 for conversion and model) allow for such a machine under CI's load.
 
