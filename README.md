@@ -290,7 +290,7 @@ On a fresh machine, a conversion at the typical corner, with its reading:
     make reading
 
 It runs one whole-chain transient, which took 20 CPU minutes on one thread in the stock
-ngspice build in the CI run of 0d91ed9, and up to 2.7 times longer on a slower day (below).
+ngspice build in the CI run of 0d91ed9, and up to 2.7 times longer on a slower day (see the run times under Results).
 
 All tests, unit tests first and then the whole sign-off run:
 
