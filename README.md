@@ -195,7 +195,7 @@ From `signoff run signoff/pautherm.toml of commit bfb79e6 in .ci/run on a clean 
 
 <!-- end of results -->
 
-In that run the conversion reads -0.06 °C at tt, +0.05 °C at slow_cold and -0.45 °C at
+In the CI run of bfb79e6 the conversion reads -0.06 °C at tt, +0.05 °C at slow_cold and -0.45 °C at
 fast_hot through the frozen map, on the extracted core, with the RTL decimator releasing
 RST 4 ns after the CLK edge at 18 µs and toggling CHOP + - - +; its S2 equals the post
 script's own count at every corner. VOUT at the P1 ends settles within 0.1 °C by 14.5 µs
@@ -216,7 +216,7 @@ fixed-seed samples draw other areas for Q1 there, and the worst mismatch extreme
 conversion at five temperatures and in two mismatch samples, and doc/corners.rst lists
 the readings of the schematic core.
 
-Since that run the model bench biases the integrator amplifiers from ptat_bias and
+Since the CI run of bfb79e6 the model bench biases the integrator amplifiers from ptat_bias and
 measures the first one's sampled noise, 66.6 µV rms at tt and 81.4 µV at fast_hot. That
 takes the resolution estimate to 34.0 mK at fast_hot, over its 30 mK limit (nominal model
 runs of a20951a, faster build, before the idle-unit change), and the row is on the
