@@ -987,7 +987,14 @@ Amplifier deck stopped with the core in it
    the three corners (faster build, schematic bias). Node guesses for
    the bias, VCM and both amplifiers' inputs and outputs, tried to skip
    the gmin stepping of each of the four operating points, made the same
-   crash, and were left out.
+   crash, and were left out. In the CI run of 41bc737 (stock build) the
+   deck also settled on a wrong operating point in one sample of the
+   planted doubled-ICORR fault (tt sample 24: the second amplifier's DC
+   gain read 6.8e-6 V/V), so the bench stopped and the fault was not
+   caught. The clean run's 30 samples and three corners all converged.
+   The deck needs a start that cannot settle there, such as a DC sweep
+   of the supply up from zero, before the fault can stand; it is on the
+   pending list.
 
 Compensation ratio lower on the extracted core
    On the drawn core the stretch row compensation_stretch read 1.73 at
