@@ -48,6 +48,12 @@ xsample2 b2 cm cap_cmim w=12.87u l=12.87u m=16
 .nodeset v(vbp_loop)=1.51 v(vbpc_loop)=1.08 v(icorr_loop)=0.72 v(b1)=0.77 v(b2)=0.73 v(c1)=1.17 v(t)=1.18
 .nodeset v(ra1)=0.77 v(rb1)=0.77 v(ra2)=0.73 v(rb2)=0.73
 
+* With the integrator amplifiers at 8 uA a tail unit, every gmin and source stepping
+* method failed at slow_cold in the loops' bias copy, while a 10 Tohm shunt on each
+* node lets dynamic gmin stepping finish. At tt and fast_hot the shunt moves every
+* phase margin by under 0.2 degree and the second integrator's settling by under 3 ppm.
+.option rshunt=1e13
+
 * VCM BUFFER UNDER THE MODULATOR
 * One buffer for each phase, each loaded by the whole modulator network with
 * the phase lines held by the sources of the integrator sections below (h for

@@ -18,23 +18,23 @@ xmb6 VCP IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.
 xmb7 VCP VCP VDD VDD sg13_hv_pmos w=1u l=14u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u $ W/L 1/14: about 0.45 V on the loads
 
 * input pair
-xmp0 TAIL VBP VDD VDD sg13_hv_pmos w=24u l=4u ng=1 m={mult} as=14.4p ad=14.4p ps=49.2u pd=49.2u $ 6 uA a unit
-xmp1 FOLDN INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=1 m={mult} as=12p ad=12p ps=41.2u pd=41.2u $ weak inversion for gm/I, wide for offset
-xmp2 FOLDP INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=1 m={mult} as=12p ad=12p ps=41.2u pd=41.2u $ weak inversion for gm/I, wide for offset
+xmp0 TAIL VBP VDD VDD sg13_hv_pmos w=32u l=4u ng=1 m={mult} as=19.2p ad=19.2p ps=65.2u pd=65.2u $ 8 uA a unit, gm for the 4 pF network in P2
+xmp1 FOLDN INP TAIL TAIL sg13_hv_pmos w=40u l=0.5u ng=1 m={mult} as=24p ad=24p ps=81.2u pd=81.2u $ W/L 80 for gm/I near weak inversion, same gate area as 20/1
+xmp2 FOLDP INN TAIL TAIL sg13_hv_pmos w=40u l=0.5u ng=1 m={mult} as=24p ad=24p ps=81.2u pd=81.2u $ W/L 80 for gm/I near weak inversion, same gate area as 20/1
 
 * sinks, half of them steered by the common-mode loop
-xmn1a FOLDN IBIAS VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
-xmn1b FOLDN CMC VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
-xmn2a FOLDP IBIAS VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
-xmn2b FOLDP CMC VSS VSS sg13_hv_nmos w=11u l=2u ng=1 m={mult} as=6.6p ad=6.6p ps=23.2u pd=23.2u $ 2.75 uA a unit
+xmn1a FOLDN IBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=1 m={mult} as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 3 uA a unit
+xmn1b FOLDN CMC VSS VSS sg13_hv_nmos w=12u l=2u ng=1 m={mult} as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 3 uA a unit
+xmn2a FOLDP IBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=1 m={mult} as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 3 uA a unit
+xmn2b FOLDP CMC VSS VSS sg13_hv_nmos w=12u l=2u ng=1 m={mult} as=7.2p ad=7.2p ps=25.2u pd=25.2u $ 3 uA a unit
 
 * cascodes and loads
 xmn3 OUTN VCN FOLDN VSS sg13_hv_nmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ fold pole far above the loop's 4 MHz
 xmn4 OUTP VCN FOLDP VSS sg13_hv_nmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ fold pole far above the loop's 4 MHz
 xmp3 OUTN VCP LOADN VDD sg13_hv_pmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u
 xmp4 OUTP VCP LOADP VDD sg13_hv_pmos w=10u l=1u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u
-xmp5 LOADN VBP VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ 2.5 uA a unit, sets the slew rate
-xmp6 LOADP VBP VDD VDD sg13_hv_pmos w=10u l=4u ng=1 m={mult} as=6p ad=6p ps=21.2u pd=21.2u $ 2.5 uA a unit, sets the slew rate
+xmp5 LOADN VBP VDD VDD sg13_hv_pmos w=8u l=4u ng=1 m={mult} as=4.8p ad=4.8p ps=17.2u pd=17.2u $ 2 uA a unit, enough for the linear P2 transfer
+xmp6 LOADP VBP VDD VDD sg13_hv_pmos w=8u l=4u ng=1 m={mult} as=4.8p ad=4.8p ps=17.2u pd=17.2u $ 2 uA a unit, enough for the linear P2 transfer
 
 * est. wire load
 cwfoldn FOLDN VSS 10f

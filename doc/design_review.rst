@@ -383,3 +383,9 @@ who worked cases by hand (I1 to I3). Figures are from the schematic.
        degrees; 67.4 degrees at fast_hot and 78.4 at slow_cold, with
        3.4 to 4.3 MHz of crossover, in ``signoff sim
        signoff/pautherm.toml icorr_loop``)
+   * - I4
+     - At ss, 125 °C and 3.6 V the first integrator leaves 1.4 % of each
+       step unsettled in P2; the model reads 0.64 °C high.
+     - serious
+     - 8 µA tail and 40/0.5 µm input pair a unit.
+     - model_agreement_slow_hot row (doc/failures.rst)

@@ -561,8 +561,72 @@ Integrator 1 settles slower with 4 pF input capacitors
    integrator's gain, which moves x by about 2ε/(N - 3). Only a difference
    in the settled fraction between the d = 0 and d = 1 steps acts as an
    input error, x(1 - x) times that difference. The conversion runs at tt and
-   fast_hot agree with the linearity runs within 0.2 °C, so this is kept and
-   watched.
+   fast_hot agreed with the linearity runs within 0.2 °C, so this was kept.
+   It failed at slow MOS and 125 °C and is mended by the amplifier's bias
+   and input pair (next note).
+
+Integrator 1 does not settle at slow MOS and 125 °C
+   At the slow corner's process set moved to 125 °C and 3.6 V the model read
+   +0.644 °C against the transistors (model 125.31 °C, transistors
+   124.66 °C; ``signoff sim signoff/pautherm.toml model --corner slow_cold
+   --at temp=125 --at vdd=3.6 --samples 0``, extracted core, other blocks
+   schematic, faster ngspice build), against ±0.5 °C. The row
+   model_agreement_slow_hot of signoff/pautherm.toml now runs this case.
+
+   A scratch copy of the modulator with ptat_bias, VOUT from 2 kΩ sources
+   at the corner's own VOUT and the same clock, RST and CHOP timing as the
+   conversion bench (faster build, not committed) showed the cause. The
+   first integrator's differential output settled exponentially through
+   P2 with a time constant of 97 ns, so 1.4 % of each 0.3 V step was
+   left at the P2 end, and it still moved 1.12 mV in the last 30 ns (0.45
+   mV at tt). The steps with d = 0 and d = 1 differ in size, so the lost
+   residue acted as an input error. S2 read 3698, against 3707 for an
+   ideal loop and 3704 for a loop with the amplifiers' 80 dB of DC gain,
+   which is all that the model holds. The time constant is about
+   (Cin1 + Cref1)/gm plus the output load over the feedback factor times
+   gm, so the input pair's gm sets it. The 20/1 µm pair ran in moderate
+   inversion (gm/I of 10.6 at fast_hot).
+
+   Trials on the scratch deck at ss, 125 °C and 3.6 V, as S2 below the
+   ideal loop, the largest move in the last 30 ns and the modulator's
+   extra supply current there:
+
+   ================================================ ====== ======= =======
+   First-integrator amplifier                       S2     Move    Current
+   ================================================ ====== ======= =======
+   as before (6 µA tail, 20/1 µm pair a unit)       -9     1.12 mV
+   tail 8 µA, sinks 3.25 µA                         -6     0.56 mV +7 µA
+   same, pair 30/1 µm                               -4     0.37 mV +7 µA
+   same, pair 80/1 µm                               -3     0.17 mV +7 µA
+   same, pair 40/0.5 µm (time constant 58 ns)       -3     0.13 mV +7 µA
+   same, loads 2 µA and sinks 3 µA (adopted)        -3     0.14 mV +3.5 µA
+   pair 40/0.5 µm row, Cint1 and Cin2 doubled       -2     0.07 mV +7 µA
+   as before, three signal branches (mult = 3)      -4     0.25 mV +13 µA
+   ================================================ ====== ======= =======
+
+   The adopted amplifier has an 8 µA tail a unit, a 40/0.5 µm input pair
+   (W/L 80 on the same gate area as 20/1 µm), 3 µA sinks and 2 µA loads,
+   so every mirror keeps its current density and its headroom. The loads
+   of 2 and 2.5 µA settle alike, because the transfer is linear. Doubling
+   Cint1 and Cin2 was not adopted, because it changes the loop's
+   coefficients for a small further gain. At 2.7 V and ss, 125 °C the
+   adopted amplifier moves 0.19 mV in the last 30 ns before P2 starts to
+   fall, with S2 4 counts below the ideal loop.
+
+   With it (``signoff sim`` of each bench, extracted core, other blocks
+   schematic, faster build) the agreement reads 0 °C at the moved slow
+   corner, 0 at tt and +0.107 °C (one count of S2) at slow_cold and
+   fast_hot. The stability bench's largest transfer step leaves 333, 320
+   and 541 ppm at 560 ns at tt, slow_cold and fast_hot, against 6164, 5675
+   and 8830 ppm before, and the integrator margins are 84.3 degrees or
+   more. The supply current is 92.9 µA at tt, the sampling kick -7.12 µV
+   worst at slow_cold and the chopper residual 0.14 µV or less.
+
+   The stability bench's operating point then failed at slow_cold, in the
+   loops' bias copy, by every gmin and source stepping method, as with the
+   resized amplifier of the resolution note. A 10 TΩ shunt on every node
+   (``.option rshunt=1e13``) lets dynamic gmin stepping finish; at tt and
+   fast_hot it moves the margins by under 0.2 degree.
 
 Sampling kick outside 18 µV
    With the runs' replica junctions on selft = 0, the kick deck read +78.1 µV
