@@ -250,10 +250,10 @@ Not met
 
 Every open item is in signoff/pending with its reason. In short:
 
-- The resolution estimate reads 34.0 mK at fast_hot against 30 mK (28.4 at tt, 24.0 at
-  slow_cold; model, nominal runs of a20951a in the faster build) once the first
-  amplifier's noise is counted. Of its variance, kT/C of the 4 pF sampling gives a fifth,
-  the core's output noise half and the amplifier the rest. The core's noise comes mostly
+- The resolution estimate reads 32.4 mK at fast_hot against 30 mK (27.1 at tt, 22.9 at
+  slow_cold; model, nominal runs of f688b5d in the faster build). Of its variance, kT/C
+  of the 4 pF sampling gives a quarter, the core's output noise more than half and the
+  first amplifier the rest. The core's noise comes mostly
   from the A1 and A2 base drivers above their loop crossover, and more capacitance on
   the core outputs breaks the sampling-kick row.
 - The core's nonlinearity under fixed-seed mismatch reaches 87.6 mK in 2 of 20 extremes

@@ -235,10 +235,8 @@ are from the schematic.
        integral folded once per cycle, kT/C of 4 pF, the first
        amplifier's noise at its summing nodes in its P2 network, and
        quantization, checked in tests/test_model.py against the spread
-       of 30 simulated readings; 34.0 mK at fast_hot against 30 in the
-       nominal model runs of a20951a (faster build), on the pending list
-       (28.8 mK in the CI run of bfb79e6, before the amplifier's noise
-       was measured)
+       of 30 simulated readings; 32.4 mK at fast_hot against 30 in the
+       nominal model runs of f688b5d (faster build), on the pending list
    * - T4
      - CPU, and RST released at 20 µs before the core had settled.
      - serious

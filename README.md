@@ -217,10 +217,10 @@ conversion at five temperatures and in two mismatch samples, and doc/corners.rst
 the readings of the schematic core.
 
 Since the CI run of bfb79e6 the model bench biases the integrator amplifiers from ptat_bias and
-measures the first one's sampled noise, 66.6 µV rms at tt and 81.4 µV at fast_hot. That
-takes the resolution estimate to 34.0 mK at fast_hot, over its 30 mK limit (nominal model
-runs of a20951a, faster build, before the idle-unit change), and the row is on the
-pending list with its analysis. With the idle-unit change the trimmed error over the 30
+measures the first one's sampled noise, 54.9 µV rms at tt and 66.5 µV at fast_hot with
+the 8 µA amplifier tail. The resolution estimate is then 32.4 mK at fast_hot, over its
+30 mK limit (nominal model runs of f688b5d, faster build), and the row is on the pending
+list with its analysis. With the idle-unit change the trimmed error over the 30
 samples reads -0.26 to +0.29 °C (model, faster build). A doubled ICORR mirror is planted
 as the fourth fault; its trimmed error reads -0.49 to -0.86 °C in four samples.
 
