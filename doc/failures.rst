@@ -1060,6 +1060,21 @@ Amplifier deck stopped with the core in it
    of the supply up from zero, before the fault can stand; it is on the
    pending list.
 
+Amplifier gain read negative under mismatch
+   With the 8 µA amplifier tail the model bench stopped in mismatch sample
+   14 at tt, because its amplifier deck read the first amplifier's DC gain
+   as -5.47e4 V/V. The operating point was sound. The deck took the gain
+   from one test source in the feedback path from OUTN, and a source on one
+   side alone also moves the common mode, which the sample's mismatch
+   turned into a differential error of about 2e-4, larger than 1/A. The
+   two transfers read -1.0000183 and +0.9998212. The deck now has a source
+   in each feedback path and takes the closed-loop gain from half the
+   difference of the two transfers, which cancels the common-mode part:
+   1.246e4 V/V for that sample (faster build, run by hand). The 30 samples
+   at tt then all ran, with a trimmed error of -0.25 to +0.29 °C (mean and
+   3 sigma, ``signoff sim signoff/pautherm.toml model --corner tt
+   --samples 30``, faster build).
+
 Compensation ratio lower on the extracted core
    On the drawn core the stretch row compensation_stretch read 1.73 at
    fast_hot against 2.77 for the same bench on the schematic core

@@ -144,15 +144,20 @@ xota2 vdd 0 inp2 inn2 outp2 outn2 ib2 vcm p1 p1b p2 p2b integrator_ota mult=1
 * DC PATHS
 * The summing nodes, the shorted plates and CMC have no DC path of their own. Each
 * amplifier is closed at DC by its feedback resistors, so its differential output
-* settles at minus its offset; vtest1 and vtest2 give the closed-loop gain A/(1 + A).
-* The resistors make no noise, because they stand for charge that the switches hold.
-vtest1 outn1 fbn1 dc 0
+* settles at minus its offset. A test source in each feedback path gives the
+* closed-loop gain A/(1 + A) as half the difference of the two transfers, because a
+* source on one side alone also moves the common mode, which mismatch turns into a
+* differential error of the order of 1/A. The resistors make no noise, because they
+* stand for charge that the switches hold.
+vtest1n outn1 fbn1 dc 0
+vtest1p outp1 fbp1 dc 0
 rfb1p fbn1 inp1 1e10 noisy=0
-rfb1n outp1 inn1 1e10 noisy=0
+rfb1n fbp1 inn1 1e10 noisy=0
 rab1 ab1 vcm 1e10 noisy=0
-vtest2 outn2 fbn2 dc 0
+vtest2n outn2 fbn2 dc 0
+vtest2p outp2 fbp2 dc 0
 rfb2p fbn2 inp2 1e10 noisy=0
-rfb2n outp2 inn2 1e10 noisy=0
+rfb2n fbp2 inn2 1e10 noisy=0
 bcm1 cmc1 0 v=v(ib1)+0.5*(v(outp1)+v(outn1))-v(vcm)
 rcm1 cmc1 xota1.cmc 1g noisy=0
 bcm2 cmc2 0 v=v(ib2)+0.5*(v(outp2)+v(outn2))-v(vcm)
@@ -165,13 +170,16 @@ set num_threads=1
 op
 let vod1 = v(outp1)-v(outn1)
 let vod2 = v(outp2)-v(outn2)
-tf v(outp1,outn1) vtest1
-let gain1 = -transfer_function/(1+transfer_function)
-tf v(outp2,outn2) vtest2
-let gain2 = -transfer_function/(1+transfer_function)
-let offset1_v = -op1.vod1*(1+tf1.gain1)/tf1.gain1
+tf v(outp1,outn1) vtest1n
+tf v(outp1,outn1) vtest1p
+tf v(outp2,outn2) vtest2n
+tf v(outp2,outn2) vtest2p
+let loop1 = (tf1.transfer_function-tf2.transfer_function)/2
+let loop2 = (tf3.transfer_function-tf4.transfer_function)/2
+let gain1 = -loop1/(1+loop1)
+let gain2 = -loop2/(1+loop2)
+let offset1_v = -op1.vod1*(1+gain1)/gain1
 let offset2_v = -op1.vod2*(1+gain2)/gain2
-let gain1 = tf1.gain1
 print offset1_v offset2_v gain1 gain2
 
 * FIRST AMPLIFIER'S NOISE AT ITS SUMMING NODES
