@@ -1056,9 +1056,12 @@ Amplifier deck stopped with the core in it
    planted doubled-ICORR fault (tt sample 24: the second amplifier's DC
    gain read 6.8e-6 V/V), so the bench stopped and the fault was not
    caught. The clean run's 30 samples and three corners all converged.
-   The deck needs a start that cannot settle there, such as a DC sweep
-   of the supply up from zero, before the fault can stand; it is on the
-   pending list.
+   With the 8 µA amplifier tail and the gain taken from both feedback
+   paths (note "Amplifier gain read negative under mismatch") all 30
+   samples of the fault ran, and their trimmed errors read -0.51 to
+   -0.90 °C, so the fault is caught (``signoff run signoff/pautherm.toml
+   --only faults``, faster build, stopped once the fault's samples had
+   ended).
 
 Amplifier gain read negative under mismatch
    With the 8 µA amplifier tail the model bench stopped in mismatch sample

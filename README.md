@@ -221,8 +221,8 @@ measures the first one's sampled noise, 54.9 µV rms at tt and 66.5 µV at fast_
 the 8 µA amplifier tail. The resolution estimate is then 32.4 mK at fast_hot, over its
 30 mK limit (nominal model runs of f688b5d, faster build), and the row is on the pending
 list with its analysis. With the idle-unit change the trimmed error over the 30
-samples reads -0.26 to +0.29 °C (model, faster build). A doubled ICORR mirror is planted
-as the fourth fault; its trimmed error reads -0.49 to -0.86 °C in four samples.
+samples reads -0.25 to +0.29 °C (model, faster build). A doubled ICORR mirror is planted
+as the fourth fault; its trimmed error reads -0.51 to -0.90 °C in its 30 samples (faster build).
 
 Simulator CPU time, bench by bench, in the stock ngspice build that CI runs. ngspice's
 `rusage all` reports elapsed time only, so `pautherm.cpu_watch` records each run's user
