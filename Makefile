@@ -78,7 +78,7 @@ decimator_case:
 map: $(PYTHON)
 	-signoff sim $(CONFIG) linearity --corner tt
 	$(PYTHON) -m pautherm.fit_map build/signoff/pautherm.sim.linearity/spec/linearity/tt/linearity_vout.txt \
-		--run "signoff sim $(CONFIG) linearity --corner tt, schematic, $$(date -u +%F)"
+		--run "signoff sim $(CONFIG) linearity --corner tt, extracted dvbe_core, other blocks schematic, $$(date -u +%F)"
 
 results: $(PYTHON)
 	$(PYTHON) -m pautherm.results build/signoff/pautherm/spec --run "$(RUN)"
