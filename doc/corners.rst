@@ -140,7 +140,9 @@ three crossings while Q1 ran with the kit's self-heating model, as it did at
 the locked corners, and holds at all five without it (doc/failures.rst). The
 stretch rows (nonlinearity within 25 mK and the compensation ratio) miss at
 fast_hot_low and ss_bcs as they do at fast_hot. The whole chain was not run
-at the crossings, because one transient takes over an hour.
+at these crossings, because one transient takes over an hour. In CI the
+model bench runs it at one crossing of its own, the slow corner's process
+set (ss with wcs) at 125 °C and 3.6 V, for the row model_agreement_slow_hot.
 
 Whole chain across temperature and mismatch
 -------------------------------------------

@@ -318,8 +318,9 @@ with the linearity bench's loads, the .noise integral of V(OUTP, OUTN) from 1 Hz
 networks, and the capacitor ratios of design/sd_modulator.sp from the area and
 perimeter of each cap_cmim. The amplifiers take IB1 and IB2 from ptat_bias and VCM from
 the common-mode buffer, as in the modulator. Noiseless resistors close each one at DC,
-so its output settles at minus its offset, and a source in the feedback path gives
-A/(1 + A) by .tf. The same run integrates the first amplifier's .noise at its summing
+so its output settles at minus its offset, and a source in each feedback path gives
+A/(1 + A) by .tf as half the difference of the two transfers, which cancels what the
+common mode adds under mismatch. The same run integrates the first amplifier's .noise at its summing
 nodes from 1 Hz to 1 GHz, the noise that each transfer leaves on Cin1 + Cref1; the model
 draws it once a cycle beside the core's noise and kT/C. A mismatch sample makes these
 three simulations only. The run without a seed also runs benches/conversion.sp as it stands, on the same
