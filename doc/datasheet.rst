@@ -233,7 +233,7 @@ Curves
 
 .. image:: resolution.png
 
-The curves are drawn by ``python3 -m pautherm.plots`` from the spec tables of the run
+The curves are drawn by ``python3 -m pautherm.plots`` from the linearity and model bench runs of the run
 named in each caption.
 
 Run times

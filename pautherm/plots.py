@@ -1,6 +1,8 @@
 """Draw the datasheet's nonlinearity, trimmed-error and resolution plots from a signoff run's spec folder."""
 
 import argparse
+import math
+import re
 import sys
 import textwrap
 import tomllib
@@ -12,22 +14,21 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import FixedLocator, NullLocator, ScalarFormatter
 from PIL import Image, PngImagePlugin
 
-from pautherm import model, reading
+from pautherm import model, model_bench, reading
 
 LIMITS_FILE = Path(__file__).resolve().parent.parent / "signoff" / "pautherm.limits.toml"
 GENERATOR = "python3 -m pautherm.plots"
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
-TYPICAL = "tt"
 SAMPLE_PREFIX = "tt_sample_"
 TABLE = "linearity_vout.txt"
+SWEEP = "vout_sweep.txt"
+BENCH_LOG = "command.log"
+HEADER = "header.spice"
 CELLS = "cells.spice"
 EXTRACTED_MARK = "dvbe_core, extracted by Magic"
-
-# FIXED FIGURES OF THE MODEL
-OTA_GAIN = (1e4, 1e4)
-OTA_OFFSET_V = (0.0, 0.0)
-NOISE_UV = 101.0
+BENCH_FIGURES = ("core_noise_uv", "ota1_noise_uv", "ota1_gain_db", "ota2_gain_db", "ota1_offset_mv", "ota2_offset_mv")
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SEED = 1
 
 # PICTURE
@@ -62,16 +63,16 @@ def limits(path=LIMITS_FILE):
         raise PlotError(f"{path} lacks {error} in the nonlinearity, inaccuracy or resolution row") from error
 
 
-def run_folder(spec, name):
-    folder = Path(spec) / "linearity" / name
+def run_folder(spec, name, bench="linearity"):
+    folder = Path(spec) / bench / name
     if not folder.is_dir():
-        raise PlotError(f"no linearity run {folder}")
+        raise PlotError(f"no {bench} run {folder}")
     return folder
 
 
-def sample_folders(spec):
+def sample_folders(spec, bench="model"):
     """The mismatch samples' run folders at tt, in sample order."""
-    parent = Path(spec) / "linearity"
+    parent = Path(spec) / bench
     found = []
     for folder in parent.glob(SAMPLE_PREFIX + "*"):
         number = folder.name[len(SAMPLE_PREFIX):]
@@ -98,22 +99,42 @@ def core_view(folders):
     return views.pop()
 
 
-def block_figures(folder, noise_v_rms):
-    """The model's figures around one run's VOUT table, the other fields at their fixed values."""
+def linearity_figures(folder):
+    """VOUT against temperature of one linearity run."""
     path = folder / TABLE
     try:
-        temperature, vout = model.read_table(path)
-        return model.BlockFigures(
-            temperature_c=temperature,
-            vout_v=vout,
-            noise_v_rms=noise_v_rms,
-            ota_gain=OTA_GAIN,
-            ota_offset_v=OTA_OFFSET_V,
-            capacitors=model.drawn_capacitors(),
-        )
+        return model.read_table(path)
     except model.ModelError as error:
         message = str(error)
         raise PlotError(message if str(path) in message else f"{path}: {message}") from error
+
+
+def bench_figures(folder):
+    """The model's figures as one model bench run took them: its VOUT sweep, noise, gains and offsets."""
+    try:
+        printed = model_bench.printed((folder / BENCH_LOG).read_text(), BENCH_FIGURES, str(folder / BENCH_LOG))
+        temperature, vout = model_bench.read_sweep(folder / SWEEP)
+        header = (folder / HEADER).read_text()
+        capacitors = model_bench.capacitors()
+    except (model_bench.BenchError, OSError) as error:
+        raise PlotError(str(error)) from error
+    found = TEMPERATURE.findall(header)
+    if len(found) != 1:
+        raise PlotError(f"{folder / HEADER} gives {len(found)} .temp lines, not one")
+    try:
+        corner_c = float(found[0])
+        return model.BlockFigures(
+            temperature_c=temperature,
+            vout_v=vout,
+            noise_v_rms=printed["core_noise_uv"] * 1e-6,
+            ota_gain=(10 ** (printed["ota1_gain_db"] / 20), 10 ** (printed["ota2_gain_db"] / 20)),
+            ota_offset_v=(printed["ota1_offset_mv"] * 1e-3, printed["ota2_offset_mv"] * 1e-3),
+            capacitors=capacitors,
+            ota_noise_v_rms=printed["ota1_noise_uv"] * 1e-6,
+            corner_c=corner_c,
+        )
+    except (ValueError, model.ModelError) as error:
+        raise PlotError(f"{folder}: {error}") from error
 
 
 def source_words(view):
@@ -170,9 +191,9 @@ def finish(figure, path, run, view, words):
 
 def draw_nonlinearity(corners, bounds, view, run, path):
     figure, axes = new_figure("ΔVBE nonlinearity against a least-squares line")
-    for name, figures in corners:
-        residual = nonlinearity_mk(figures.temperature_c, figures.vout_v)
-        axes.plot(figures.temperature_c, residual, marker=".", markersize=3, linewidth=1.2,
+    for name, (temperature, vout) in corners:
+        residual = nonlinearity_mk(temperature, vout)
+        axes.plot(temperature, residual, marker=".", markersize=3, linewidth=1.2,
                   label=f"{name}: {residual.min():+.1f} to {residual.max():+.1f} mK")
     for bound in bounds:
         axes.axhline(bound, color="firebrick", linestyle="--", linewidth=1.0)
@@ -186,7 +207,7 @@ def draw_nonlinearity(corners, bounds, view, run, path):
     finish(figure, path, run, view, words)
 
 
-def draw_trimmed_error(curves, bounds, view, noise_uv, seed, run, path):
+def draw_trimmed_error(curves, bounds, view, seed, run, path):
     figure, axes = new_figure("Error after the two-point trim at 0 and 85 °C, mismatch samples at tt")
     worst = max(curves, key=lambda curve: np.abs(curve[2]).max())
     for number, temperature, errors in curves:
@@ -204,24 +225,26 @@ def draw_trimmed_error(curves, bounds, view, noise_uv, seed, run, path):
     axes.set_xlabel("Temperature (°C)", fontsize=9)
     axes.set_ylabel("Trimmed error (°C)", fontsize=9)
     axes.legend(fontsize=7, loc="upper center", ncol=3, framealpha=0.9)
-    words = (f"Sample VOUT tables from the linearity bench ({source_words(view)}); loop, sinc² reading and trim from "
-             f"pautherm.model with core noise {noise_uv:g} µV rms, OTA gains 1e4, no offsets, the drawn capacitors, "
-             f"one 1000-cycle reading every 5 °C, four at each trim point, seed {seed}. Drawn by {GENERATOR}.")
+    words = (f"Each tt sample's VOUT sweep, core noise, amplifier gains, offsets and sampled noise from its model "
+             f"bench run ({source_words(view)}); loop, sinc² reading and trim from pautherm.model, one 1000-cycle "
+             f"reading every 5 °C, four at each trim point, seed {seed}. Drawn by {GENERATOR}.")
     finish(figure, path, run, "model", words)
 
 
-def draw_resolution(figures, bound, view, noise_uv, run, path):
-    cycles, resolution = resolution_curve(figures)
-    at_limit = model.resolution_mk(figures, model.CONVERSION_CYCLES)
-    figure, axes = new_figure("Estimated rms resolution against conversion length, tt at 27 °C")
-    axes.loglog(cycles, resolution, linewidth=1.4, label="model estimate")
+def draw_resolution(corners, bound, view, run, path):
+    figure, axes = new_figure("Estimated rms resolution against conversion length")
+    highest, lowest = 0.0, math.inf
+    for name, figures in corners:
+        cycles, resolution = resolution_curve(figures)
+        at_limit = model.resolution_mk(figures, model.CONVERSION_CYCLES)
+        highest, lowest = max(highest, resolution.max()), min(lowest, resolution.min())
+        axes.loglog(cycles, resolution, linewidth=1.4,
+                    label=f"{name} at {figures.corner_c:g} °C: {at_limit:.2f} mK at N = {model.CONVERSION_CYCLES}")
     axes.plot(model.CONVERSION_CYCLES, bound, marker="v", markersize=8, color="firebrick", linestyle="none",
               label=f"limit {bound:g} mK at N = {model.CONVERSION_CYCLES}")
-    axes.plot(model.CONVERSION_CYCLES, at_limit, marker="o", markersize=5, color="C0", linestyle="none",
-              label=f"{at_limit:.2f} mK at N = {model.CONVERSION_CYCLES}")
     axes.axvline(model.CONVERSION_CYCLES, color="firebrick", linestyle=":", linewidth=0.8)
     axes.set_xlim(*RESOLUTION_CYCLES)
-    axes.set_ylim(min(RESOLUTION_TICKS_MK[0], 0.9 * resolution.min()), 1.1 * resolution.max())
+    axes.set_ylim(min(RESOLUTION_TICKS_MK[0], 0.9 * lowest), 1.1 * highest)
     axes.xaxis.set_major_locator(FixedLocator(RESOLUTION_TICKS_CYCLES))
     axes.yaxis.set_major_locator(FixedLocator(RESOLUTION_TICKS_MK))
     for axis in (axes.xaxis, axes.yaxis):
@@ -230,41 +253,38 @@ def draw_resolution(figures, bound, view, noise_uv, run, path):
     axes.set_xlabel("Conversion length N (cycles)", fontsize=9)
     axes.set_ylabel("RMS resolution (mK)", fontsize=9)
     axes.legend(fontsize=7, loc="upper right", framealpha=0.9)
-    words = (f"pautherm.model's estimate from core noise {noise_uv:g} µV rms (a fixed value, not a .noise run), "
-             f"kT/C of the 4 pF input sampling and quantization, with VOUT at 27 °C from the tt linearity run "
-             f"({source_words(view)}). Drawn by {GENERATOR}.")
+    words = (f"pautherm.model's estimate from each corner's model bench run ({source_words(view)}): the core's "
+             f".noise integral, the first amplifier's sampled noise and gains, kT/C of the 4 pF input sampling and "
+             f"quantization, at the corner's temperature. Drawn by {GENERATOR}.")
     finish(figure, path, run, "model", words)
 
 
-# COMMAND
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", help="a signoff run's spec folder, such as build/signoff/pautherm/spec")
     parser.add_argument("--out", default="doc", help="folder of the PNGs")
     parser.add_argument("--run", required=True, help="name of the run that made the spec folder")
-    parser.add_argument("--noise-uv", type=float, default=NOISE_UV, help="core noise in uV rms a sample")
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--limits", default=str(LIMITS_FILE))
     arguments = parser.parse_args(argv)
-    noise_v = arguments.noise_uv * 1e-6
 
     try:
         bounds = limits(arguments.limits)
-        corner_folders = [(name, run_folder(arguments.spec, name)) for name in CORNERS]
+        linearity_folders = [(name, run_folder(arguments.spec, name)) for name in CORNERS]
+        model_folders = [(name, run_folder(arguments.spec, name, "model")) for name in CORNERS]
         samples = sample_folders(arguments.spec)
-        view = core_view([folder for _, folder in corner_folders] + [folder for _, folder in samples])
-        corners = [(name, block_figures(folder, noise_v)) for name, folder in corner_folders]
-        sample_figures = [(number, block_figures(folder, noise_v)) for number, folder in samples]
+        view = core_view([folder for _, folder in linearity_folders + model_folders + samples])
+        corners = [(name, linearity_figures(folder)) for name, folder in linearity_folders]
+        corner_figures = [(name, bench_figures(folder)) for name, folder in model_folders]
+        sample_figures = [(number, bench_figures(folder)) for number, folder in samples]
         curves = trimmed_curves(sample_figures, arguments.seed)
 
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
         paths = [out / "nonlinearity.png", out / "trimmed_error.png", out / "resolution.png"]
         draw_nonlinearity(corners, bounds["nonlinearity_mk"], view, arguments.run, paths[0])
-        draw_trimmed_error(curves, bounds["trimmed_error_c"], view, arguments.noise_uv, arguments.seed,
-                           arguments.run, paths[1])
-        draw_resolution(dict(corners)[TYPICAL], bounds["resolution_mk"], view, arguments.noise_uv,
-                        arguments.run, paths[2])
+        draw_trimmed_error(curves, bounds["trimmed_error_c"], view, arguments.seed, arguments.run, paths[1])
+        draw_resolution(corner_figures, bounds["resolution_mk"], view, arguments.run, paths[2])
     except (PlotError, model.ModelError, reading.ReadingError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
