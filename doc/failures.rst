@@ -1314,4 +1314,7 @@ Resolution over its limit with the amplifier's noise
    the A1 and A2 loops trades directly against the kick, so the
    remaining step is to lower the base drivers' own noise (their input
    pairs and diode loads, 53 % of the core's variance), which changes
-   the drawn core and was not tried here.
+   the drawn core and was not tried here. The 8 µA amplifier tail of the
+   note on integrator 1 at slow MOS and 125 °C lowers the amplifier's
+   noise to 66.5 µV at fast_hot, and the row then reads 32.4 mK there
+   (27.2 at tt, 23.0 at slow_cold; CI run of ffdab76, stock build).
