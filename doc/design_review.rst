@@ -236,7 +236,7 @@ are from the schematic.
        amplifier's noise at its summing nodes in its P2 network, and
        quantization, checked in tests/test_model.py against the spread
        of 30 simulated readings; 32.4 mK at fast_hot against 30 in the
-       nominal model runs of f688b5d (faster build), on the pending list
+       CI run of ffdab76 (stock build), on the pending list
    * - T4
      - CPU, and RST released at 20 µs before the core had settled.
      - serious
