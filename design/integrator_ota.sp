@@ -50,7 +50,7 @@ cwoutp OUTP VSS 20f
 * no DC path, so a simulation must start from a supply ramp or set it.
 
 * fixed pair
-xccp OUTP CMC cap_cmim w=8u l=8u $ 100 fF, three times the steered gates with the sampling pair
+xccp OUTP CMC cap_cmim w=8u l=8u $ 100 fF; 0.4 pF with the sampling pair, 1.7 times the steered gates at mult=2
 xccn OUTN CMC cap_cmim w=8u l=8u
 
 * sampling pair
